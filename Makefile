@@ -3,7 +3,7 @@
 BLOCKS := cam_cell replica_cell cam_core sense_latch sl_driver bl_driver wl_decoder \
           trim_bank se_gen control wire_loads centam
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
-XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
 PYTHON ?= python3
 
 .PHONY: all netlist clean
@@ -14,8 +14,44 @@ netlist: $(NETLISTS)
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p build/netlist $(HOME)/.xschem
-	$(XSCHEM) -o build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1
-	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; cat build/netlist/$*.log; exit 1; }
+	$(XSCHEM) -o build/netlist -N $*.full.spice $< > build/netlist/$*.log 2>&1
+	@! grep -q 'IS MISSING' build/netlist/$*.full.spice || { echo "$@: missing symbols"; grep 'IS MISSING' build/netlist/$*.full.spice; exit 1; }
+	@# keep the block's own subcircuit; its children are netlisted from their own schematics
+	awk '/^\.subckt $* /{keep=1} keep{print} keep&&/^\.ends/{exit}' build/netlist/$*.full.spice > $@
+	@grep -q '^\.ends' $@ || { echo "$@: no .subckt $*"; cat build/netlist/$*.log; exit 1; }
 
 clean:
 	rm -rf build
+
+# trim controller: Icarus test on synthetic flag tables and a synthesis check
+
+CONTROLLER_RTL := rtl/trim_controller.sv
+CONTROLLER_TB := tb/centam_stub.sv tb/trim_controller_tb.sv
+
+.PHONY: controller synth test signoff check demo
+
+controller: $(CONTROLLER_RTL) $(CONTROLLER_TB)
+	@mkdir -p build/controller
+	iverilog -g2012 -Wall -o build/controller/trim_controller_tb.vvp -s trim_controller_tb $(CONTROLLER_RTL) $(CONTROLLER_TB)
+	vvp -n build/controller/trim_controller_tb.vvp | tee build/controller/trim_controller_tb.log
+	@grep -q '^failures = 0$$' build/controller/trim_controller_tb.log
+	@grep -q '^reset_unknowns = 0$$' build/controller/trim_controller_tb.log
+
+synth: $(CONTROLLER_RTL)
+	@mkdir -p build/controller
+	yosys -q -l build/controller/synth.log -p "read_slang $(CONTROLLER_RTL); synth -top trim_controller; check -assert; select -assert-none t:\$$dlatch t:\$$adlatch t:\$$dlatchsr t:\$$_DLATCH* t:\$$_DLATCHSR*"
+
+# measurement and replay tests (the Icarus test runs from pytest too)
+test: netlist
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	signoff run signoff/centam.toml
+
+# what CI runs
+check: netlist synth test signoff
+
+# writes and searches a pattern at typical, then times eight searches
+demo: netlist
+	signoff sim signoff/centam.toml function --corner tt
+	signoff sim signoff/centam.toml search --corner tt

@@ -6,6 +6,7 @@ S {}
 E {}
 T {replica cell: cam_cell devices and wiring, compare data gates on dg, word line tied low} 0 -420 0 0 0.3 0.3 {}
 T {storage} 0 -360 0 0 0.25 0.25 {}
+T {inverter inputs tied so the dummy holds q low, qb high: a floating pair would sit at its metastable point in simulation and draw crowbar current} 0 -300 0 0 0.15 0.15 {}
 T {pull-up at minimum width so the access device wins a write at sf, 1.08 V} 0 -340 0 0 0.15 0.15 {}
 T {pull-down 2x the pull-up, the cell is never read through its bit lines} 0 -320 0 0 0.15 0.15 {}
 T {compare stacks} 700 -360 0 0 0.25 0.25 {}
@@ -13,22 +14,22 @@ T {0.5 um stacks sink about 100 uA, so a one-bit miss trips the latch in about 1
 T {dg at vdd makes the always-miss bit, dg at vss a load-only bit. Storage is never read or set} 700 -320 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -200 0 0 {name=MPU1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -230 0 1 {name=p1 lab=vdd}
-C {lab_pin.sym} 80 -200 0 0 {name=p2 lab=qb}
+C {lab_pin.sym} 80 -200 0 0 {name=p2 lab=vdd}
 C {lab_pin.sym} 120 -170 0 1 {name=p3 lab=q}
 C {lab_pin.sym} 120 -200 0 1 {name=p4 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -80 0 0 {name=MPD1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -110 0 1 {name=p5 lab=q}
-C {lab_pin.sym} 80 -80 0 0 {name=p6 lab=qb}
+C {lab_pin.sym} 80 -80 0 0 {name=p6 lab=vdd}
 C {lab_pin.sym} 120 -50 0 1 {name=p7 lab=vss}
 C {lab_pin.sym} 120 -80 0 1 {name=p8 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=MPU2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -230 0 1 {name=p9 lab=vdd}
-C {lab_pin.sym} 280 -200 0 0 {name=p10 lab=q}
+C {lab_pin.sym} 280 -200 0 0 {name=p10 lab=vss}
 C {lab_pin.sym} 320 -170 0 1 {name=p11 lab=qb}
 C {lab_pin.sym} 320 -200 0 1 {name=p12 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -80 0 0 {name=MPD2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -110 0 1 {name=p13 lab=qb}
-C {lab_pin.sym} 280 -80 0 0 {name=p14 lab=q}
+C {lab_pin.sym} 280 -80 0 0 {name=p14 lab=vss}
 C {lab_pin.sym} 320 -50 0 1 {name=p15 lab=vss}
 C {lab_pin.sym} 320 -80 0 1 {name=p16 lab=vss}
 T {access devices: 2x the pull-up} 460 -260 0 0 0.15 0.15 {}

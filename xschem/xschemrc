@@ -1,5 +1,3 @@
-# project xschemrc: the kit's settings plus this folder
+# project xschemrc: the kit's settings, netlists into build/netlist
 source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-append XSCHEM_LIBRARY_PATH :[file dirname [info script]]
-set netlist_dir [file dirname [info script]]/../build/netlist
 set top_is_subckt 1

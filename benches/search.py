@@ -1,0 +1,54 @@
+#!/usr/bin/env python3
+"""search bench: eight searches timed from the clock edge, at the controller's code."""
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from centam.harness import (Cycle, Run, KEY, WORDS, PERIOD, bench, corner, flags, hits, log, report, sample_time,
+                            simulate, trimmed_code, trim_words)
+from centam import measure
+
+# a hit, then all missing, so at least one flag moves in every timed search
+HIT_WORDS = [0, 5, 10, 15]
+
+
+def sequence(words):
+    cycles = [Cycle("search", KEY)]
+    for word in HIT_WORDS:
+        cycles += [Cycle("search", words[word]), Cycle("search", KEY)]
+    return cycles
+
+
+def main():
+    here = corner()
+    code, first_pass, sweep_cpu = trimmed_code(here.folder, here.trim_vdd, here.trim_temp, log)
+    words = trim_words()
+    cycles = sequence(words)
+    run = Run(cycles=cycles, code=code, words=words)
+    result = simulate(run, here.folder / "search")
+    wave = result.wave
+    time = wave["time"]
+    flag_waves = [wave[f"match[{i}]"] for i in range(WORDS)]
+
+    worst = 0.0
+    for k, cycle in enumerate(cycles):
+        expected = hits(words, cycle.din)
+        word = flags(result, sample_time(run, k), here.vdd)
+        if word != expected:
+            raise measure.MeasureError(f"search {k}: flags {word:04x}, expected {expected:04x}")
+        if k == 0:
+            continue
+        edge = run.edges()[k]
+        elapsed = measure.search_time(time, wave["clk"], flag_waves, edge - PERIOD / 4, edge + PERIOD * 0.9,
+                                      here.vdd)
+        log(f"search {k} key {cycle.din:04x}: {elapsed * 1e9:.3f} ns")
+        worst = max(worst, elapsed)
+
+    report("search_time_ns", round(worst * 1e9, 4))
+    report("trim_code", code)
+    report("passing_code", first_pass)
+    report("cpu_s", round(sweep_cpu + result.cpu_s, 1))
+
+
+if __name__ == "__main__":
+    bench(main)

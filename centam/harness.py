@@ -1,0 +1,309 @@
+"""Transistor-level macro runs: deck writing, ngspice, waveform read-back, trim sweep."""
+
+import json
+import os
+import resource
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from centam import measure
+from centam.replay import replay
+
+ROOT = Path(__file__).resolve().parents[1]
+NETLIST = ROOT / "build" / "netlist"
+
+KEY = 0xA5C3
+WORDS = 16
+BITS = 16
+PERIOD = 10e-9
+FIRST_EDGE = 2e-9
+EDGE = 50e-12
+INPUT_DELAY = 1e-9
+MAX_PASS = 12
+SWEEP_NS = 4.8     # one search, read just before the clock falls
+
+# the blocks above the leaf cells, included as they are
+UPPER = ["cam_core", "centam"]
+
+
+class RunError(Exception):
+    """An ngspice run that failed or left no usable waveforms."""
+
+
+def trim_words():
+    """The words the trim controller writes: word i misses KEY in bit i alone."""
+    return [KEY ^ (1 << i) for i in range(WORDS)]
+
+
+def bits(word):
+    return [(word >> i) & 1 for i in range(BITS)]
+
+
+def hits(words, key):
+    """Expected flag word of a search."""
+    return sum(1 << i for i, word in enumerate(words) if word == key)
+
+
+@dataclass
+class Cycle:
+    op: str = "idle"          # search, write or idle
+    din: int = 0
+    addr: int = 0
+
+
+@dataclass
+class Run:
+    """One transient of the macro with cells set by initial condition where given."""
+
+    cycles: list
+    code: int
+    supply: str = "vdd"            # a parameter name from the header
+    temp: str | None = None        # a parameter name for .temp, None keeps the header's
+    words: list | None = None      # initial condition of the core
+    clock_high_after: int | None = None   # edge after which clk stays high
+    clock_high_ns: float = 0.0
+    tail_ns: float = 0.0
+    saves: list = field(default_factory=list)
+    reltol: str | None = None      # looser tolerance for long logic-level runs
+    stop_ns: float | None = None   # cut the run short after the first edge
+
+    def edges(self):
+        return [FIRST_EDGE + k * PERIOD for k in range(len(self.cycles))]
+
+    def stop(self):
+        if self.stop_ns is not None:
+            return FIRST_EDGE + self.stop_ns * 1e-9
+        end = FIRST_EDGE + len(self.cycles) * PERIOD
+        if self.clock_high_after is not None:
+            end += self.clock_high_ns * 1e-9
+        return end + self.tail_ns * 1e-9
+
+
+def _pwl(changes, name):
+    """A PWL source from (time, level expression) pairs with 50 ps edges."""
+    points = []
+    level = changes[0][1]
+    points.append(f"0 {{{level}}}")
+    for time, new in changes[1:]:
+        if new == level:
+            continue
+        points.append(f"{time:.4e} {{{level}}} {time + EDGE:.4e} {{{new}}}")
+        level = new
+    return f"V{name} n_{name} 0 PWL({' '.join(points)})"
+
+
+def _clock(run):
+    changes = [(0.0, "0")]
+    for k, edge in enumerate(run.edges()):
+        changes.append((edge, "supply"))
+        if run.clock_high_after is not None and k == run.clock_high_after:
+            edge_fall = edge + PERIOD / 2 + run.clock_high_ns * 1e-9
+        else:
+            edge_fall = edge + PERIOD / 2
+        changes.append((edge_fall, "0"))
+        if run.clock_high_after is not None and k > run.clock_high_after:
+            raise RunError("no cycle may follow the clock-high hold")
+    return _pwl(changes, "clk")
+
+
+def _input_changes(run, value_of):
+    changes = [(0.0, value_of(run.cycles[0]))]
+    for k, cycle in enumerate(run.cycles[1:], start=1):
+        changes.append((FIRST_EDGE + (k - 1) * PERIOD + INPUT_DELAY, value_of(cycle)))
+    return changes
+
+
+def level(bit):
+    return "supply" if bit else "0"
+
+
+def deck_text(run, header, netlist):
+    """The ngspice deck of one macro run."""
+    lines = [f"* centam macro run, code {run.code}",
+             f".include {header}",
+             f".include {netlist}"]
+    lines += [f".include {NETLIST / name}.spice" for name in UPPER]
+    lines.append(f".param supply = {{{run.supply}}}")
+    if run.reltol:
+        lines.append(f".option reltol={run.reltol}")
+    if run.temp:
+        lines.append(f".temp {{{run.temp}}}")
+
+    # supplies: the macro alone on vdd, bench buffers and loads on vbench
+    lines.append("Vdd vdd 0 {supply}")
+    lines.append("Vbench vbench 0 {supply}")
+
+    # inputs through kit buffers
+    lines.append(_clock(run))
+    lines.append("Xbclk clk n_clk vbench 0 sg13g2_buf_4")
+    pins = {"search": lambda c: level(c.op == "search"), "write": lambda c: level(c.op == "write")}
+    for i in range(BITS):
+        pins[f"din[{i}]"] = lambda c, i=i: level((c.din >> i) & 1)
+    for i in range(4):
+        pins[f"addr[{i}]"] = lambda c, i=i: level((c.addr >> i) & 1)
+        pins[f"trim[{i}]"] = lambda c, i=i: level((run.code >> i) & 1)
+    for pin, value_of in pins.items():
+        name = pin.replace("[", "_").replace("]", "")
+        lines.append(_pwl(_input_changes(run, value_of), name))
+        lines.append(f"Xb{name} {pin} n_{name} vbench 0 sg13g2_buf_1")
+
+    # flag loads
+    for i in range(WORDS):
+        lines.append(f"Xload{i} flag_out{i} match[{i}] vbench 0 sg13g2_buf_2")
+        lines.append(f"Cload{i} match[{i}] 0 20f")
+
+    ports = (["clk", "search", "write"] + [f"din[{i}]" for i in reversed(range(BITS))]
+             + [f"addr[{i}]" for i in reversed(range(4))] + [f"trim[{i}]" for i in reversed(range(4))]
+             + [f"match[{i}]" for i in reversed(range(WORDS))] + ["vdd", "0"])
+    lines.append("Xdut " + " ".join(ports) + " centam")
+
+    if run.words is not None:
+        for row, word in enumerate(run.words):
+            for col in range(BITS):
+                cell = f"xdut.xcore.xcell[{WORDS * row + col}]"
+                q = (word >> col) & 1
+                lines.append(f".ic v({cell}.q)={{{level(q)}}} v({cell}.qb)={{{level(1 - q)}}}")
+
+    names = ["clk"] + [f"match[{i}]" for i in range(WORDS)] + list(run.saves)
+    quoted = " ".join(f'"{name}"' for name in names)
+    lines += [".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              f"save {quoted} vdd#branch",
+              f"tran 50p {run.stop():.4e} 0 0.5n uic",
+              f"wrdata wave.dat {quoted} vdd#branch",
+              "quit",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit():
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines += [f"osdi {pdk / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    return "\n".join(lines) + "\n"
+
+
+@dataclass
+class Result:
+    wave: dict
+    cpu_s: float
+    folder: Path
+
+
+def simulate(run, folder, header=None, netlist=None):
+    """Writes and runs one deck in folder and reads its waveforms back."""
+    header = header or os.environ.get("SIGNOFF_HEADER")
+    netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise RunError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner header and the cells")
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / "deck.sp").write_text(deck_text(run, header, netlist))
+    wave_file = folder / "wave.dat"
+    if wave_file.exists():
+        wave_file.unlink()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    with open(folder / "ngspice.log", "w") as log:
+        code = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                              stdin=subprocess.DEVNULL).returncode
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    text = (folder / "ngspice.log").read_text(errors="replace")
+    if code != 0:
+        raise RunError(f"ngspice failed in {folder} (exit {code}); see ngspice.log")
+    for bad in ("timestep too small", "Simulation interrupted", "singular matrix", "rror:"):
+        if bad in text:
+            raise RunError(f"ngspice: '{bad}' in {folder}/ngspice.log")
+    try:
+        wave = measure.read_wrdata(wave_file)
+    except measure.MeasureError as error:
+        raise RunError(f"{folder}: {error}") from None
+    return Result(wave, cpu, folder)
+
+
+def flags(result, when, vdd):
+    wave = result.wave
+    return measure.flag_word(wave["time"], [wave[f"match[{i}]"] for i in range(WORDS)], when, vdd)
+
+
+def sample_time(run, k):
+    """Flags are read just before the edge after cycle k's own evaluate ends."""
+    return FIRST_EDGE + (k + 1) * PERIOD - 0.2e-9
+
+
+# trim sweep and replay
+
+def sweep(folder, trim_supply, trim_temp, log):
+    """One short search of KEY per code, cells holding the trim words, from code 0 to the first pass.
+
+    Returns the flag words by code and the total CPU time.
+    """
+    table, cpu = {}, 0.0
+    for code in range(16):
+        run = Run(cycles=[Cycle("search", KEY)], code=code, supply="trim_vdd", temp="trim_temp",
+                  words=trim_words(), saves=["xdut.se"], stop_ns=SWEEP_NS)
+        result = simulate(run, Path(folder) / f"sweep_{code:02d}")
+        cpu += result.cpu_s
+        wave = result.wave
+        edge = run.edges()[0]
+        measure.first_crossing(wave["time"], wave["xdut.se"], trim_supply / 2, "rise", after=edge)
+        word = flags(result, edge + (SWEEP_NS - 0.2) * 1e-9, trim_supply)
+        table[code] = word
+        log(f"sweep code {code}: flags {word:04x}")
+        if word == 0:
+            break
+    return table, cpu
+
+
+def trimmed_code(folder, trim_supply, trim_temp, log):
+    """The code that the trim controller fuses from a transistor sweep."""
+    table, cpu = sweep(folder, trim_supply, trim_temp, log)
+    (Path(folder) / "sweep.json").write_text(json.dumps({str(k): v for k, v in table.items()}))
+    outcome = replay(table, Path(folder) / "replay")
+    if outcome.fail or outcome.code is None:
+        raise RunError(f"trim controller failed on the sweep {table}")
+    first_pass = min((code for code, word in table.items() if word == 0), default=None)
+    return outcome.code, first_pass, cpu
+
+
+# corner settings from signoff's environment
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    trim_vdd: float
+    trim_temp: float
+    folder: Path
+
+
+def corner():
+    try:
+        return Corner(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
+                      float(os.environ["SIGNOFF_TRIM_VDD"]), float(os.environ["SIGNOFF_TRIM_TEMP"]),
+                      Path(os.environ["SIGNOFF_DIR"]))
+    except (KeyError, ValueError) as error:
+        raise RunError(f"signoff's corner settings are missing or garbled: {error}") from None
+
+
+def report(name, value):
+    print(f"{name} = {value}", flush=True)
+
+
+def log(text):
+    print(f"# {text}", flush=True)
+
+
+def bench(main):
+    """Runs a bench body; any failure exits non-zero with no figure printed after it."""
+    import sys
+    try:
+        main()
+    except (RunError, measure.MeasureError, Exception) as error:  # noqa: BLE001
+        print(f"bench failed: {type(error).__name__}: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)

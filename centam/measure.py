@@ -1,0 +1,351 @@
+"""Waveform measurements for the CENTAM benches (times in seconds, levels in volts)."""
+
+import math
+import re
+
+import numpy as np
+
+WORDS = 16
+BITS = 16
+
+
+class MeasureError(Exception):
+    """A figure that cannot be decided from the waveforms given."""
+
+
+# input checks
+
+def _number(value, what):
+    if isinstance(value, (bool, np.bool_, str, bytes)) or value is None:
+        raise MeasureError(f"{what} is not a number: {value!r}")
+    try:
+        number = float(value)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{what} is not a number: {value!r}") from error
+    if not math.isfinite(number):
+        raise MeasureError(f"{what} is not finite: {number}")
+    return number
+
+
+def _array(values, what):
+    array = np.asarray(values)
+    if array.ndim != 1 or array.dtype.kind not in "iuf":
+        raise MeasureError(f"{what} is not a 1-D numeric array")
+    array = array.astype(float)
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{what} holds NaN or infinite values")
+    return array
+
+
+def _wave(t, v, what="v"):
+    t = _array(t, "t")
+    v = _array(v, what)
+    if len(t) < 2:
+        raise MeasureError(f"fewer than two time points ({len(t)})")
+    if len(v) != len(t):
+        raise MeasureError(f"{what} has {len(v)} points against {len(t)} times")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time is not strictly increasing")
+    return t, v
+
+
+def _vdd(vdd):
+    vdd = _number(vdd, "vdd")
+    if vdd <= 0:
+        raise MeasureError(f"vdd must be positive, not {vdd}")
+    return vdd
+
+
+def _window(window, what):
+    try:
+        start, end = window
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{what} is not a pair of times: {window!r}") from error
+    start = _number(start, f"{what} start")
+    end = _number(end, f"{what} end")
+    if end <= start:
+        raise MeasureError(f"{what} ends before it starts: {window!r}")
+    return start, end
+
+
+def _sixteen(items, what):
+    try:
+        count = len(items)
+    except TypeError as error:
+        raise MeasureError(f"{what} is not a list") from error
+    if count != WORDS:
+        raise MeasureError(f"{what} has {count} entries, not {WORDS}")
+    return list(items)
+
+
+# wrdata files
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def _lookup_keys(name):
+    key = name.strip().strip('"').lower()
+    match = re.fullmatch(r"v\((.*)\)", key)
+    inner = match.group(1).strip().strip('"') if match else key
+    return key, inner
+
+
+def read_wrdata(path, names=None):
+    """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames) by vector name."""
+    try:
+        with open(path) as file:
+            lines = [line.split() for line in file]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    rows = [(number, fields) for number, fields in enumerate(lines, 1) if fields]
+    if not rows:
+        raise MeasureError(f"{path} is empty")
+
+    # header
+    # ngspice keeps the quotes of a quoted vector ("xdut.ml[3]") in the header
+    _, header = rows[0]
+    header = [name.strip('"') for name in header]
+    if _is_number(header[0]):
+        raise MeasureError(f"{path} has no header line (set wr_vecnames)")
+    folded = [name.lower() for name in header]
+    if len(set(folded)) != len(folded):
+        raise MeasureError(f"{path} repeats a column name (set wr_singlescale): {header}")
+
+    # data rows
+    data = []
+    for number, fields in rows[1:]:
+        if len(fields) != len(header):
+            raise MeasureError(f"{path} line {number}: {len(fields)} fields, header has {len(header)}")
+        try:
+            data.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasureError(f"{path} line {number}: {error}") from error
+    if len(data) < 2:
+        raise MeasureError(f"{path} has {len(data)} data rows, at least two are needed")
+    table = np.array(data)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path} holds NaN or infinite values")
+
+    # scale
+    # Eight significant digits can print two steps near a breakpoint as the same
+    # time. Keep the later row so the scale stays strictly increasing.
+    step = np.diff(table[:, 0])
+    if np.any(step < 0):
+        raise MeasureError(f"{path}: {header[0]} decreases")
+    table = table[np.append(step > 0, True)]
+    if len(table) < 2:
+        raise MeasureError(f"{path} has fewer than two distinct {header[0]} points")
+    columns = {name: table[:, index] for index, name in enumerate(header)}
+    if names is None:
+        return columns
+
+    # requested vectors, v(x) and x being the same node
+    exact = {name.lower(): name for name in header}
+    bare = {}
+    for name in header:
+        bare.setdefault(_lookup_keys(name)[1], []).append(name)
+    chosen = {header[0]: columns[header[0]]}
+    for name in names:
+        key, inner = _lookup_keys(name)
+        if key in exact:
+            chosen[name] = columns[exact[key]]
+        elif len(bare.get(inner, [])) == 1:
+            chosen[name] = columns[bare[inner][0]]
+        else:
+            raise MeasureError(f"{path} has no column {name!r} (columns: {header})")
+    return chosen
+
+
+# crossings
+
+def crossings(t, v, level, edge):
+    """Every time v crosses level on the given edge ('rise' or 'fall')."""
+    t, v = _wave(t, v)
+    level = _number(level, "level")
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    above = v >= level
+    if edge == "rise":
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def _in_window(times, after, before):
+    if after is not None:
+        times = times[times >= _number(after, "after")]
+    if before is not None:
+        times = times[times <= _number(before, "before")]
+    return times
+
+
+def first_crossing(t, v, level, edge, after=None, before=None):
+    """The first crossing of level on edge between after and before."""
+    times = _in_window(crossings(t, v, level, edge), after, before)
+    if len(times) == 0:
+        raise MeasureError(f"no {edge} crossing of {level} between {after} and {before}")
+    return float(times[0])
+
+
+def last_crossing(t, v, level, edge=None, after=None, before=None):
+    """The last crossing of level between after and before, on either edge unless one is given."""
+    edges = ("rise", "fall") if edge is None else (edge,)
+    times = np.concatenate([crossings(t, v, level, name) for name in edges])
+    times = _in_window(times, after, before)
+    if len(times) == 0:
+        raise MeasureError(f"no {edge or 'rise or fall'} crossing of {level} between {after} and {before}")
+    return float(times.max())
+
+
+def value_at(t, v, when):
+    """v at time when, interpolated linearly."""
+    t, v = _wave(t, v)
+    when = _number(when, "when")
+    if when < t[0] or when > t[-1]:
+        raise MeasureError(f"time {when} is outside the record ({t[0]} to {t[-1]})")
+    return float(np.interp(when, t, v))
+
+
+# logic
+
+def logic_level(value, vdd):
+    """1 above 0.7 vdd, 0 below 0.3 vdd."""
+    value = _number(value, "value")
+    vdd = _vdd(vdd)
+    if value > 0.7 * vdd:
+        return 1
+    if value < 0.3 * vdd:
+        return 0
+    raise MeasureError(f"{value:.4g} V is neither low nor high at vdd {vdd:.4g} V")
+
+
+def flag_word(t, flags, when, vdd):
+    """The 16 flags at time when as a word, flags[i] being bit i."""
+    word = 0
+    for bit, flag in enumerate(_sixteen(flags, "flags")):
+        word |= logic_level(value_at(t, flag, when), vdd) << bit
+    return word
+
+
+def search_time(t, clk, flags, edge_after, edge_before, vdd):
+    """From the clk rising edge in the window to the last flag crossing before edge_before."""
+    vdd = _vdd(vdd)
+    flags = _sixteen(flags, "flags")
+    edge_after = _number(edge_after, "edge_after")
+    edge_before = _number(edge_before, "edge_before")
+    edges = _in_window(crossings(t, clk, vdd / 2, "rise"), edge_after, edge_before)
+    if len(edges) != 1:
+        raise MeasureError(f"{len(edges)} clk rising edges between {edge_after} and {edge_before}, expected one")
+    start = float(edges[0])
+
+    ends = []
+    for flag in flags:
+        moves = np.concatenate([crossings(t, flag, vdd / 2, edge) for edge in ("rise", "fall")])
+        moves = _in_window(moves, start, edge_before)
+        if len(moves):
+            ends.append(float(moves.max()))
+    if not ends:
+        raise MeasureError(f"no flag moved between {start} and {edge_before}")
+    return max(ends) - start
+
+
+# sensing
+
+def trip_point(t, ml, sense, vdd, fall_window, rise_window):
+    """The ml level at which the latch input inverter switches, from one fall and one rise of ml."""
+    vdd = _vdd(vdd)
+    fall_start, fall_end = _window(fall_window, "fall_window")
+    rise_start, rise_end = _window(rise_window, "rise_window")
+    t, ml = _wave(t, ml, "ml")
+
+    # The inverter delay puts ml past the trip in both directions, below it on
+    # the fall and above it on the rise, so the mean of the two cancels most of it.
+    fall = first_crossing(t, sense, vdd / 2, "rise", after=fall_start, before=fall_end)
+    rise = first_crossing(t, sense, vdd / 2, "fall", after=rise_start, before=rise_end)
+    return (value_at(t, ml, fall) + value_at(t, ml, rise)) / 2
+
+
+def sense_margins(t, mls, trips, se, hit, after, vdd):
+    """Match and miss margins (mV) at the se rising edge and se slack (ps) over the slowest miss."""
+    vdd = _vdd(vdd)
+    mls = _sixteen(mls, "mls")
+    trips = [_number(trip, f"trips[{word}]") for word, trip in enumerate(_sixteen(trips, "trips"))]
+    hit = _sixteen(hit, "hit")
+    for word, value in enumerate(hit):
+        if not isinstance(value, (bool, np.bool_)):
+            raise MeasureError(f"hit[{word}] is not a boolean: {value!r}")
+    after = _number(after, "after")
+    t_se = first_crossing(t, se, vdd / 2, "rise", after=after)
+    at_se = [value_at(t, ml, t_se) for ml in mls]
+
+    hits = [word for word in range(WORDS) if hit[word]]
+    misses = [word for word in range(WORDS) if not hit[word]]
+    result = {"t_se": t_se,
+              "match_margin_mv": None, "match_worst": None,
+              "miss_margin_mv": None, "miss_worst": None,
+              "se_slack_ps": None, "slack_worst": None}
+
+    # match words
+    if hits:
+        margins = [at_se[word] - trips[word] for word in hits]
+        worst = int(np.argmin(margins))
+        result["match_margin_mv"] = 1e3 * margins[worst]
+        result["match_worst"] = hits[worst]
+
+    # miss words
+    if misses:
+        margins = [trips[word] - at_se[word] for word in misses]
+        worst = int(np.argmin(margins))
+        result["miss_margin_mv"] = 1e3 * margins[worst]
+        result["miss_worst"] = misses[worst]
+
+        falls = [first_crossing(t, mls[word], trips[word], "fall", after=after) for word in misses]
+        latest = int(np.argmax(falls))
+        result["se_slack_ps"] = 1e12 * (t_se - falls[latest])
+        result["slack_worst"] = misses[latest]
+    return result
+
+
+# trim and function
+
+def trim_steps(delays):
+    """Span and smallest and largest step of the 16 replica delays for codes 0 to 15."""
+    delays = _array(delays, "delays")
+    if len(delays) != WORDS:
+        raise MeasureError(f"{len(delays)} delays, expected {WORDS}")
+    steps = np.diff(delays)
+    return {"span": float(delays[-1] - delays[0]),
+            "step_min": float(steps.min()),
+            "step_max": float(steps.max())}
+
+
+def _word(value, what):
+    if isinstance(value, (bool, np.bool_)) or not isinstance(value, (int, np.integer)):
+        raise MeasureError(f"{what} is not an integer word: {value!r}")
+    if not 0 <= value < 1 << BITS:
+        raise MeasureError(f"{what} is not a {BITS}-bit word: {value}")
+    return int(value)
+
+
+def count_correct(observed, expected):
+    """Flags that agree between observed and expected words, 16 per word."""
+    try:
+        count = len(observed), len(expected)
+    except TypeError as error:
+        raise MeasureError("observed and expected must be lists of words") from error
+    if count[0] != count[1]:
+        raise MeasureError(f"{count[0]} observed words against {count[1]} expected")
+    if count[0] == 0:
+        raise MeasureError("no words to compare")
+    correct = 0
+    for index, (seen, wanted) in enumerate(zip(observed, expected)):
+        difference = _word(seen, f"observed[{index}]") ^ _word(wanted, f"expected[{index}]")
+        correct += BITS - bin(difference).count("1")
+    return correct

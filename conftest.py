@@ -1,0 +1,1 @@
+# lets pytest import the centam package from the project root

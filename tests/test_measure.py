@@ -1,0 +1,307 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from centam.measure import (MeasureError, count_correct, crossings, first_crossing, flag_word,
+                            last_crossing, logic_level, read_wrdata, search_time, sense_margins,
+                            trim_steps, trip_point, value_at)
+
+CASES = Path(__file__).parent / "cases"
+WRDATA = CASES / "measure_wrdata.txt"
+VDD = 1.2
+NS = 1e-9
+PS = 1e-12
+T = np.arange(0, 3001) * PS
+
+
+def pwl(*points):
+    times, values = zip(*points)
+    return np.interp(T, np.array(times) * NS, values)
+
+
+RAMP_UP = pwl((0, 0), (1, 1.2))
+RAMP_DOWN = pwl((0, 1.2), (1, 0))
+TRIANGLE = pwl((0, 0), (1, 1.2), (2, 0))
+
+
+# wrdata
+
+def test_wrdata_from_ngspice():
+    data = read_wrdata(WRDATA)
+    assert list(data) == ["time", "v(mid)", "xdut.ml[3]", "v(xdut.ml[3])"]
+    assert len(data["time"]) == 66
+    assert np.allclose(data["xdut.ml[3]"], 0.75 * data["v(mid)"], rtol=1e-6, atol=1e-9)
+    time, ml = data["time"], data["xdut.ml[3]"]
+    assert first_crossing(time, ml, 0.3, "rise") == pytest.approx(0.5 / 1.2 * NS, abs=0.01 * PS)
+    assert first_crossing(time, ml, 0.3, "fall") == pytest.approx((2 + 0.7 / 1.2) * NS, abs=0.01 * PS)
+
+
+def test_wrdata_names():
+    data = read_wrdata(WRDATA, ["v(xdut.ml[3])", "xdut.ml[3]", "mid"])
+    assert list(data) == ["time", "v(xdut.ml[3])", "xdut.ml[3]", "mid"]
+    assert data["mid"][-2] == pytest.approx(9.6e-3)
+    with pytest.raises(MeasureError):
+        read_wrdata(WRDATA, ["xdut.ml[4]"])
+
+
+def test_wrdata_repeated_time(tmp_path):
+    lines = WRDATA.read_text().splitlines()
+    path = tmp_path / "repeat.txt"
+    path.write_text("\n".join(lines[:5] + [lines[4]] + lines[5:]) + "\n")
+    assert len(read_wrdata(path)["time"]) == 66
+
+
+def _garble(lines, how):
+    if how == "text":
+        lines[10] = lines[10].replace("e-", "x-", 1)
+    elif how == "nan":
+        fields = lines[10].split()
+        lines[10] = " ".join(fields[:2] + ["nan"] + fields[3:])
+    elif how == "short row":
+        lines[10] = " ".join(lines[10].split()[:-1])
+    elif how == "one row":
+        lines = lines[:2]
+    elif how == "time back":
+        lines[10], lines[11] = lines[11], lines[10]
+    elif how == "no header":
+        lines = lines[1:]
+    elif how == "repeated name":
+        lines[0] = lines[0].replace("v(mid)", "time")
+    return lines
+
+
+@pytest.mark.parametrize("how", ["text", "nan", "short row", "one row", "time back", "no header",
+                                 "repeated name"])
+def test_wrdata_garbled(tmp_path, how):
+    path = tmp_path / "garbled.txt"
+    path.write_text("\n".join(_garble(WRDATA.read_text().splitlines(), how)) + "\n")
+    with pytest.raises(MeasureError):
+        read_wrdata(path)
+
+
+def test_wrdata_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        read_wrdata(tmp_path / "absent.txt")
+
+
+# crossings
+
+def test_crossings_edges():
+    assert crossings(T, RAMP_UP, 0.3, "rise") == pytest.approx([0.25 * NS], abs=1e-3 * PS)
+    assert len(crossings(T, RAMP_UP, 0.3, "fall")) == 0
+    assert len(crossings(T, RAMP_DOWN, 0.3, "rise")) == 0
+    assert crossings(T, RAMP_DOWN, 0.3, "fall") == pytest.approx([0.75 * NS], abs=1e-3 * PS)
+    with pytest.raises(MeasureError):
+        crossings(T, RAMP_UP, 0.3, "up")
+
+
+def test_crossing_rc():
+    tau = 100 * PS
+    charge = VDD * (1 - np.exp(-T / tau))
+    assert first_crossing(T, charge, VDD / 2, "rise") == pytest.approx(tau * np.log(2), abs=0.1 * PS)
+    with pytest.raises(MeasureError):
+        first_crossing(T, charge, VDD / 2, "fall")
+
+
+def test_first_crossing_window():
+    pulses = pwl((0, 0), (0.1, 1.2), (0.2, 1.2), (0.3, 0), (0.6, 0), (0.7, 1.2))
+    assert first_crossing(T, pulses, 0.6, "rise") == pytest.approx(0.05 * NS)
+    assert first_crossing(T, pulses, 0.6, "rise", after=0.1 * NS) == pytest.approx(0.65 * NS)
+    assert first_crossing(T, pulses, 0.6, "fall", before=0.5 * NS) == pytest.approx(0.25 * NS)
+    with pytest.raises(MeasureError):
+        first_crossing(T, pulses, 0.6, "rise", after=0.1 * NS, before=0.6 * NS)
+
+
+def test_last_crossing():
+    assert last_crossing(T, TRIANGLE, 0.3) == pytest.approx(1.75 * NS)
+    assert last_crossing(T, TRIANGLE, 0.3, "rise") == pytest.approx(0.25 * NS)
+    assert last_crossing(T, 1.2 - TRIANGLE, 0.3) == pytest.approx(1.25 * NS)
+    assert last_crossing(T, TRIANGLE, 0.3, before=1.5 * NS) == pytest.approx(0.25 * NS)
+    with pytest.raises(MeasureError):
+        last_crossing(T, TRIANGLE, 0.3, after=1.8 * NS)
+    with pytest.raises(MeasureError):
+        last_crossing(T, TRIANGLE, 0.3, "down")
+
+
+def test_value_at():
+    assert value_at(T, RAMP_UP, 0.5 * NS) == pytest.approx(0.6)
+    assert value_at(T, RAMP_UP, 0.2505 * NS) == pytest.approx(0.3006)
+    for when in (-1 * PS, 3.001 * NS, float("nan")):
+        with pytest.raises(MeasureError):
+            value_at(T, RAMP_UP, when)
+
+
+@pytest.mark.parametrize("how", ["nan", "time back", "one point", "length", "text"])
+def test_garbled_wave(how):
+    t, v = T.copy(), RAMP_UP.copy()
+    if how == "nan":
+        v[100] = np.nan
+    elif how == "time back":
+        t[100] = t[98]
+    elif how == "one point":
+        t, v = t[:1], v[:1]
+    elif how == "length":
+        v = v[:-1]
+    elif how == "text":
+        v = ["0.1"] * len(t)
+    with pytest.raises(MeasureError):
+        crossings(t, v, 0.3, "rise")
+    with pytest.raises(MeasureError):
+        value_at(t, v, 0.5 * NS)
+
+
+# logic
+
+def test_logic_level():
+    assert logic_level(0.85, VDD) == 1
+    assert logic_level(0.35, VDD) == 0
+    assert logic_level(0.5, 0.6) == 1
+    for value in (0.37, 0.6, 0.83, float("nan"), "1.2"):
+        with pytest.raises(MeasureError):
+            logic_level(value, VDD)
+
+
+def test_flag_word():
+    word = 0xA5C3
+    flags = [np.full(len(T), VDD * (word >> bit & 1)) for bit in range(16)]
+    assert flag_word(T, flags, 1 * NS, VDD) == word
+    flags[6] = np.full(len(T), 0.6)
+    with pytest.raises(MeasureError):
+        flag_word(T, flags, 1 * NS, VDD)
+    with pytest.raises(MeasureError):
+        flag_word(T, flags[:15], 1 * NS, VDD)
+
+
+# search time
+
+def _search_flags(last):
+    flags = [np.zeros(len(T)) for _ in range(16)]
+    flags[last] = pwl((0, 0), (1.3, 0), (1.35, 1.2), (1.8, 1.2), (1.85, 0))
+    flags[7] = pwl((0, 0), (1.5, 0), (1.55, 1.2))
+    flags[15 - last] = pwl((0, 0), (2.5, 0), (2.55, 1.2))
+    return flags
+
+
+@pytest.mark.parametrize("last", [0, 15])
+def test_search_time(last):
+    clk = pwl((0, 0), (1.0, 0), (1.05, 1.2), (2.0, 1.2), (2.05, 0))
+    flags = _search_flags(last)
+    assert search_time(T, clk, flags, 0.9 * NS, 2.2 * NS, VDD) == pytest.approx(0.8 * NS, abs=1e-3 * PS)
+    with pytest.raises(MeasureError):
+        search_time(T, clk, flags, 1.1 * NS, 2.2 * NS, VDD)
+    with pytest.raises(MeasureError):
+        search_time(T, clk, [np.zeros(len(T))] * 16, 0.9 * NS, 2.2 * NS, VDD)
+
+
+def test_search_time_two_edges():
+    clk = pwl((0, 0), (0.5, 0), (0.55, 1.2), (0.8, 1.2), (0.85, 0), (1.0, 0), (1.05, 1.2))
+    with pytest.raises(MeasureError):
+        search_time(T, clk, _search_flags(0), 0.4 * NS, 2.2 * NS, VDD)
+
+
+# trip point
+
+def test_trip_point():
+    trip, delay, edge = 0.55, 20 * PS, 5 * PS
+    ml = pwl((0, 1.2), (1.0, 1.2), (1.4, 0), (2.0, 0), (2.4, 1.2))
+    falls = 1.0 * NS + (1.2 - trip) / 3 * NS + delay
+    rises = 2.0 * NS + trip / 3 * NS + delay
+    sense = np.interp(T, [falls - edge, falls + edge, rises - edge, rises + edge], [0, 1.2, 1.2, 0])
+    assert value_at(T, ml, falls) == pytest.approx(trip - 0.06)
+    assert trip_point(T, ml, sense, VDD, (0.9 * NS, 1.6 * NS), (1.9 * NS, 2.6 * NS)) == pytest.approx(trip, abs=1e-6)
+    with pytest.raises(MeasureError):
+        trip_point(T, ml, sense, VDD, (1.9 * NS, 2.6 * NS), (0.9 * NS, 1.6 * NS))
+    with pytest.raises(MeasureError):
+        trip_point(T, ml, sense, VDD, (0.9 * NS, 1.6 * NS), (2.6 * NS, 1.9 * NS))
+
+
+# sense margins
+
+SE = pwl((0, 0), (0.05, 1.2), (0.1, 1.2), (0.15, 0), (0.9, 0), (0.95, 1.2))
+T_SE = 0.925 * NS
+TRIPS = [0.50 + 0.01 * word for word in range(16)]
+
+
+def _sense_case(match_word, miss_word, slack_word, hit):
+    mls = []
+    for word in range(16):
+        if hit[word]:
+            level = 0.85 if word == match_word else 1.1
+            mls.append(np.full(len(T), level))
+            continue
+        cross, slope = 0.7 * NS, 4 / NS
+        if word == miss_word:
+            cross, slope = T_SE - 150 * PS, 0.5 / NS
+        elif word == slack_word:
+            cross, slope = T_SE - 100 * PS, 1 / NS
+        mls.append(np.clip(TRIPS[word] + slope * (cross - T), 0, 1.2))
+    return mls
+
+
+@pytest.mark.parametrize("match_word, miss_word, slack_word", [(0, 1, 3), (14, 15, 13)])
+def test_sense_margins(match_word, miss_word, slack_word):
+    hit = [word % 2 == 0 for word in range(16)]
+    mls = _sense_case(match_word, miss_word, slack_word, hit)
+    result = sense_margins(T, mls, TRIPS, SE, hit, 0.2 * NS, VDD)
+    assert result["t_se"] == pytest.approx(T_SE)
+    assert result["match_margin_mv"] == pytest.approx(1e3 * (0.85 - TRIPS[match_word]), abs=0.5)
+    assert result["match_worst"] == match_word
+    assert result["miss_margin_mv"] == pytest.approx(75, abs=0.5)
+    assert result["miss_worst"] == miss_word
+    assert result["se_slack_ps"] == pytest.approx(100, abs=0.5)
+    assert result["slack_worst"] == slack_word
+
+
+def test_sense_margins_one_kind():
+    hit = [True] * 16
+    result = sense_margins(T, _sense_case(5, None, None, hit), TRIPS, SE, hit, 0.2 * NS, VDD)
+    assert result["match_margin_mv"] == pytest.approx(1e3 * (0.85 - TRIPS[5]), abs=0.5)
+    assert result["miss_margin_mv"] is None and result["se_slack_ps"] is None
+
+    hit = [False] * 16
+    result = sense_margins(T, _sense_case(None, 9, 2, hit), TRIPS, SE, hit, 0.2 * NS, VDD)
+    assert result["match_margin_mv"] is None
+    assert (result["miss_worst"], result["slack_worst"]) == (9, 2)
+
+
+def test_sense_margins_garbled():
+    hit = [word % 2 == 0 for word in range(16)]
+    mls = _sense_case(0, 1, 3, hit)
+    with pytest.raises(MeasureError):
+        sense_margins(T, mls[:15], TRIPS, SE, hit, 0.2 * NS, VDD)
+    with pytest.raises(MeasureError):
+        sense_margins(T, mls, TRIPS, SE, [int(value) for value in hit], 0.2 * NS, VDD)
+    with pytest.raises(MeasureError):
+        sense_margins(T, mls, TRIPS, SE, hit, 1.0 * NS, VDD)
+    mls[5] = np.full(len(T), 1.2)
+    with pytest.raises(MeasureError):
+        sense_margins(T, mls, TRIPS, SE, hit, 0.2 * NS, VDD)
+
+
+# trim and function
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_trim_steps(reverse):
+    steps = [6] + [10] * 13 + [16]
+    if reverse:
+        steps = steps[::-1]
+    delays = np.concatenate([[100], 100 + np.cumsum(steps)])
+    assert trim_steps(delays) == {"span": 152, "step_min": 6, "step_max": 16}
+    assert trim_steps(delays[::-1])["span"] == -152
+
+
+@pytest.mark.parametrize("delays", [list(range(15)), list(range(17)), [0] * 15 + [float("nan")],
+                                    ["1"] * 16, [None] * 16])
+def test_trim_steps_garbled(delays):
+    with pytest.raises(MeasureError):
+        trim_steps(delays)
+
+
+def test_count_correct():
+    assert count_correct([0xFFFF, 0x0000, 0xA5C3], [0xFFFF, 0x0001, 0x5AC3]) == 39
+    assert count_correct([0x8000], [0x0000]) == 15
+    for observed, expected in (([1, 2], [1]), ([], []), ([0x10000], [0]), ([-1], [0]), ([True], [1]),
+                               (["1"], [1])):
+        with pytest.raises(MeasureError):
+            count_correct(observed, expected)

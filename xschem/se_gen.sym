@@ -1,0 +1,33 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -60 60 -60 {}
+L 4 60 -60 60 60 {}
+L 4 60 60 -60 60 {}
+L 4 -60 60 -60 -60 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=rml dir=inout}
+L 4 -80 -20 -60 -20 {}
+T {rml} -55 -24 0 0 0.15 0.15 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=pre_b dir=in}
+L 4 -80 0 -60 0 {}
+T {pre_b} -55 -4 0 0 0.15 0.15 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=se_en dir=in}
+L 4 -80 20 -60 20 {}
+T {se_en} -55 16 0 0 0.15 0.15 {}
+B 5 77.5 -22.5 82.5 -17.5 {name=se dir=out}
+L 4 80 -20 60 -20 {}
+T {se} 55 -24 0 1 0.15 0.15 {}
+B 5 77.5 -2.5 82.5 2.5 {name=vdd dir=inout}
+L 4 80 0 60 0 {}
+T {vdd} 55 -4 0 1 0.15 0.15 {}
+B 5 77.5 17.5 82.5 22.5 {name=vss dir=inout}
+L 4 80 20 60 20 {}
+T {vss} 55 16 0 1 0.15 0.15 {}
+T {@symname} 0 -5 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 -75 0 0 0.2 0.2 {hcenter=true}

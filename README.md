@@ -1,0 +1,103 @@
+# CENTAM
+
+CENTAM is a 16-word by 16-bit NOR content-addressable memory hard macro on IHP SG13G2 at 1.2 V. It
+holds the address accept-list of a low-power radio's link layer: an incoming 16-bit tag is compared
+with all sixteen stored words in one cycle, and each word raises its own match flag. Sensing is
+self-timed by a replica matchline (rml), a row of the same cell that always misses by exactly one
+bit. Because the replica tracks the array only to first order, its delay carries a 4-bit trim that a
+SystemVerilog trim controller finds once per die and drives to fuse pins.
+
+```
+                 din[15:0] search write addr[3:0]      trim[3:0]
+                      |        |     |      |               |
+   clk ---+-----> input registers + control -------+   trim latch (open while clk low)
+          |         |           |           |       |       |
+          |    sl_driver    bl_driver   wl_decoder  |       |
+          |    sl/slb[15:0] bl/blb[15:0] wl[15:0]   |       |
+          |         v           v           v       |       v
+          |   +---------------------------------+   |  trim_bank (cap_cmim 1/2/4/8)
+          |   | cam_core: 16 x 16 cam_cell      |   |       |
+          |   |   + replica row (replica_cell)  |-- rml ----+--> se_gen ---------+
+          |   +---------------------------------+     (gated by se_en)         | se
+          |         | ml[15:0]                                                 |
+          +--> sense_latch: precharge, trip inverter, capture on se rising <---+
+                    |
+               match[15:0]
+```
+
+A clk rising edge registers the inputs and starts evaluate. For a search the control releases the
+matchline precharge, then enables the search-line drivers. Every word with a mismatching bit
+discharges its matchline through that bit's compare stack, and rml discharges through its one
+always-miss bit plus whatever trim capacitance the code switches in. se_gen fires se when rml has
+fallen, and each sense latch captures its matchline against its own input inverter's threshold. At
+the clk falling edge the search lines and se fall first, then the precharge turns on. Flags change
+only at se rising, so they hold through restore, writes, idle cycles and a stopped clock.
+
+## Blocks
+
+| block | file | contents |
+|---|---|---|
+| cam_cell | xschem/cam_cell.sch | 6T storage and two NOR compare stacks, data device next to ml |
+| replica_cell | xschem/replica_cell.sch | cam_cell's devices with the compare data gates on one pin |
+| cam_core | xschem/cam_core.sch | 16 x 16 cam_cell and the replica row (8 cells on rml) |
+| sense_latch | xschem/sense_latch.sch | ml precharge, trip inverter, edge-triggered capture, flag buffer |
+| sl_driver | xschem/sl_driver.sch | input register bit, sl = q and sen, slb = not q and sen |
+| bl_driver | xschem/bl_driver.sch | write driver, bit lines held high outside a write |
+| wl_decoder | xschem/wl_decoder.sch | 4-to-16 decoder from kit cells, gated by wen |
+| trim_bank | xschem/trim_bank.sch | 15 unit cap_cmim behind transmission gates, groups of 1, 2, 4, 8 |
+| se_gen | xschem/se_gen.sch | rml precharge, skewed detector, se driver gated by se_en |
+| control | xschem/control.sch | operation and address registers, phases, trim latch |
+| wire_loads | xschem/wire_loads.sch | estimated wire capacitance until the core is drawn |
+| centam | xschem/centam.sch | the macro top, every block by repeated instances |
+| trim_controller | rtl/trim_controller.sv | writes the trim pattern, steps the code, fuses pass + 3 |
+
+## Results
+
+Figures come from `signoff sim signoff/centam.toml BENCH --corner CORNER` on the schematic with
+estimated wire loads (no block is drawn yet). Each row names its bench. The full table at every
+corner is written by `signoff run` to build/signoff/centam/spec/table.md.
+
+RESULTS_TABLE
+
+Rows not met yet, and parts not built yet, are listed in signoff/pending with their figures.
+
+## Using it
+
+The project needs the `signoff` command, which judges every figure against the locked limits in
+signoff/centam.limits.toml. Its last line is the verdict, and only a last line of SIGNOFF PASS is
+signed off. It also needs ngspice 45, xschem, Icarus Verilog, Yosys with read_slang and the IHP
+SG13G2 PDK under PDK_ROOT.
+
+From a fresh clone:
+
+| command | what it does |
+|---|---|
+| `make demo` | writes and searches a pattern at typical (function bench: flags correct of 512) and times eight searches (search bench) |
+| `bash .ci/run` | installs what it uses, netlists every block, runs the Icarus and Python tests, and runs `signoff run signoff/centam.toml` whole |
+| `make controller` | the trim controller's self-checking Icarus test |
+| `make netlist` | xschem netlists of every block into build/netlist |
+
+scipy is installed with the other Python packages, although the measurements use only numpy so far.
+
+## Trim
+
+The controller writes word i = KEY xor (1 << i) for i = 0 to 15 (KEY = 0xA5C3), so every word
+misses KEY by one bit in a different column. It then searches KEY once a cycle while stepping the
+code up from 0. The first code whose sixteen flags are all low passes, and the controller drives
+fuse_code = pass + 3 and done, or fail when no code passes or the pass is above 12. Every macro
+bench finds its code the same way: it runs one short search of KEY per code on the transistors, from
+code 0 to the first pass, at 1.2 V and 27 C on the corner's process, and replays the flag words to
+the controller RTL in Icarus through a stub with the macro's register and trim-latch timing. The code
+that the controller fuses is the one the bench then uses at the corner's own supply and temperature.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| xschem/ | block schematics and symbols |
+| rtl/, tb/ | trim controller, its stub and testbench |
+| benches/ | the trim deck and the macro benches (Python commands that write ngspice decks) |
+| centam/ | measurement code, the macro harness and the controller replay |
+| tests/ | tests of the measurement and replay code; tests/cases holds their inputs |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | design review table and design notes |
