@@ -3,8 +3,6 @@
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from centam.harness import (Cycle, Run, KEY, PERIOD, bench, corner, flags, log, report, sample_time, simulate,
                             trimmed_code, trim_words)
@@ -26,14 +24,9 @@ def main():
         if word != 0:
             raise measure.MeasureError(f"search {k}: flags {word:04x}, all words should miss")
 
-    time, current = result.wave["time"], -result.wave["vdd#branch"]
-    start = run.edges()[SETTLE]
-    stop = run.edges()[-1] + PERIOD
-    inside = (time >= start) & (time <= stop)
-    if inside.sum() < 10:
-        raise measure.MeasureError("too few points in the averaging window")
-    charge = np.trapezoid(current[inside], time[inside])
-    power = charge / (time[inside][-1] - time[inside][0]) * here.vdd
+    # average over whole cycles after the first SETTLE searches
+    window = (run.edges()[SETTLE], run.edges()[-1] + PERIOD)
+    power = measure.mean_over(result.wave["time"], -result.wave["vdd#branch"], window) * here.vdd
     report("supply_power_mw", round(power * 1e3, 4))
     report("trim_code", code)
     report("cpu_s", round(sweep_cpu + result.cpu_s, 1))

@@ -3,8 +3,6 @@
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from centam.harness import Cycle, Run, KEY, PERIOD, bench, corner, log, report, simulate, trim_words
 from centam import measure
@@ -21,12 +19,10 @@ def main():
     run = Run(cycles=[Cycle("search", KEY)], code=CODE, words=trim_words(), tail_ns=STOPPED_NS)
     result = simulate(run, here.folder / "standby")
     time, current = result.wave["time"], -result.wave["vdd#branch"]
-    stop = time[-1]
-    inside = time >= stop - AVERAGE_NS * 1e-9
-    if inside.sum() < 5:
-        raise measure.MeasureError("too few points in the averaging window")
-    leakage = np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
-    log(f"current at the window's ends: {current[inside][0] * 1e6:.3f} uA, {current[inside][-1] * 1e6:.3f} uA")
+    window = (time[-1] - AVERAGE_NS * 1e-9, time[-1])
+    leakage = measure.mean_over(time, current, window)
+    log(f"current at the window's ends: {measure.value_at(time, current, window[0]) * 1e6:.3f} uA, "
+        f"{current[-1] * 1e6:.3f} uA")
     report("leakage_ua", round(leakage * 1e6, 4))
     report("cpu_s", round(result.cpu_s, 1))
 

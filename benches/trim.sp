@@ -181,7 +181,7 @@ while c < 16
     echo "missing flag at code $&c"
     let failed = 1
   end
-  let hit = v_flag > half
+  let hit = v_flag gt half
   echo "hit_settled_c{$&c} = $&hit"
   let c = c + 1
 end

@@ -17,12 +17,12 @@ SEARCH = (12e-9, 17e-9)
 RESTORE = (17e-9, 22e-9)
 
 
-def read_figures(log):
-    """Every "name = number" line of the deck's output, refusing a name given twice."""
+def read_figures(log, pattern):
+    """The "name = number" lines of the deck's output whose name matches pattern, each printed once."""
     figures = {}
     for line in log.splitlines():
         match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        if not match:
+        if not match or not re.fullmatch(pattern, match.group(1)):
             continue
         name, text = match.groups()
         if name in figures:
@@ -63,7 +63,7 @@ def main():
         raise MeasureError(f"cannot read run.log: {error}") from error
 
     # replica delays
-    figures = read_figures(log)
+    figures = read_figures(log, r"(delay_first|delay_settled|hit_settled)_c\d+(_ps)?")
     settled = per_code(figures, "delay_settled_c{}_ps")
     first = per_code(figures, "delay_first_c{}_ps")
     hits = per_code(figures, "hit_settled_c{}")

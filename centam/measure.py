@@ -213,6 +213,21 @@ def value_at(t, v, when):
     return float(np.interp(when, t, v))
 
 
+def mean_over(t, v, window):
+    """Time average of v over window, integrated with the trapezoid rule on the samples and
+    linearly interpolated ends."""
+    t, v = _wave(t, v)
+    start, end = _window(window, "window")
+    if start < t[0] or end > t[-1]:
+        raise MeasureError(f"window {start} to {end} is outside the record ({t[0]} to {t[-1]})")
+    inside = (t > start) & (t < end)
+    times = np.concatenate([[start], t[inside], [end]])
+    values = np.concatenate([[np.interp(start, t, v)], v[inside], [np.interp(end, t, v)]])
+    if inside.sum() < 3:
+        raise MeasureError(f"fewer than three samples between {start} and {end}")
+    return float(np.trapezoid(values, times) / (end - start))
+
+
 # logic
 
 def logic_level(value, vdd):

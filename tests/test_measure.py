@@ -5,7 +5,7 @@ import pytest
 
 from centam.measure import (MeasureError, count_correct, crossings, first_crossing, flag_word,
                             last_crossing, logic_level, read_wrdata, search_time, sense_margins,
-                            trim_steps, trip_point, value_at)
+                            trim_steps, trip_point, value_at, mean_over)
 
 CASES = Path(__file__).parent / "cases"
 WRDATA = CASES / "measure_wrdata.txt"
@@ -305,3 +305,36 @@ def test_count_correct():
                                (["1"], [1])):
         with pytest.raises(MeasureError):
             count_correct(observed, expected)
+
+
+# mean_over
+
+def test_mean_over_ramp_and_constant():
+    t = np.linspace(0.0, 10e-9, 101)
+    ramp = t / 10e-9  # 0 to 1 V
+    assert mean_over(t, ramp, (0.0, 10e-9)) == pytest.approx(0.5, rel=1e-9)
+    assert mean_over(t, ramp, (2.5e-9, 7.5e-9)) == pytest.approx(0.5, rel=1e-9)
+    assert mean_over(t, ramp, (0.0, 5e-9)) == pytest.approx(0.25, rel=1e-9)
+    assert mean_over(t, np.full_like(t, -2e-6), (1e-9, 9e-9)) == pytest.approx(-2e-6, rel=1e-9)
+
+
+def test_mean_over_pulse_train_duty():
+    # 1 mA for 2 ns of every 10 ns: 0.2 mA on average, not 0.1 or 0.4
+    t = np.linspace(0.0, 40e-9, 4001)
+    current = np.where((t % 10e-9) < 2e-9, 1e-3, 0.0)
+    assert mean_over(t, current, (0.0, 40e-9)) == pytest.approx(0.2e-3, rel=0.01)
+
+
+@pytest.mark.parametrize("window", [(5e-9, 2e-9), (-1e-9, 5e-9), (0.0, 11e-9), (1e-9, 1.05e-9), "x"])
+def test_mean_over_bad_window_raises(window):
+    t = np.linspace(0.0, 10e-9, 101)
+    with pytest.raises(MeasureError):
+        mean_over(t, t, window)
+
+
+def test_mean_over_garbled_wave_raises():
+    t = np.linspace(0.0, 10e-9, 101)
+    v = t.copy()
+    v[50] = np.nan
+    with pytest.raises(MeasureError):
+        mean_over(t, v, (0.0, 10e-9))

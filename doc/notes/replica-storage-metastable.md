@@ -7,4 +7,5 @@ the solver held it at the metastable point, where both inverters conduct.
 
 The fix ties the inverter inputs of the replica cell's storage (q held low, qb held high). The cell
 keeps every device and the same loads on bl, blb, sl, slb and rml, and it still is never set by
-initial condition. Restore current at tt fell to a few uA after the change.
+initial condition. After the change the standby bench (clock stopped low, ff, 85 C) measured 2.6 uA for the
+whole macro, most of it the compare stacks' leakage.
