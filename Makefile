@@ -54,4 +54,6 @@ check: netlist synth test signoff
 # writes and searches a pattern at typical, then times eight searches
 demo: netlist
 	signoff sim signoff/centam.toml function --corner tt
+	@grep -h '^# search' build/signoff/centam.sim.function/spec/function/tt/command.log
 	signoff sim signoff/centam.toml search --corner tt
+	@grep -h '^# search' build/signoff/centam.sim.search/spec/search/tt/command.log

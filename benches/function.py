@@ -28,7 +28,7 @@ def main():
     code, first_pass, sweep_cpu = trimmed_code(here.folder, here.trim_vdd, here.trim_temp, log)
     cycles = sequence()
     run = Run(cycles=cycles, code=code, clock_high_after=len(cycles) - 1, clock_high_ns=HOLD_NS,
-              saves=["xdut.se"], reltol="1e-3")
+              saves=["xdut.se"])
     result = simulate(run, here.folder / "function")
 
     correct, hold_errors, last = 0, 0, None
@@ -40,8 +40,8 @@ def main():
         if cycle.op == "search":
             expected = hits(PATTERN, cycle.din)
             correct += measure.count_correct([word], [expected])
-            if word != expected:
-                log(f"search {k} key {cycle.din:04x}: flags {word:04x}, expected {expected:04x}")
+            log(f"search {k} key {cycle.din:04x}: flags {word:04x}, expected {expected:04x}"
+                + ("" if word == expected else ", WRONG"))
             last = expected
         elif last is not None:
             errors = 16 - measure.count_correct([word], [last])

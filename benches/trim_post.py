@@ -43,12 +43,44 @@ def per_code(figures, pattern):
     return values
 
 
-def passing_code(delays, crossing):
-    """First code whose se comes after the crossing (both in ps from sl), or CODES if none does."""
-    for code, delay in enumerate(delays):
-        if delay > crossing:
+def passing_code(hits):
+    """First code at which word 0's one-bit miss reads as a miss (flag 0), or CODES if none does."""
+    for code, hit in enumerate(hits):
+        if hit not in (0.0, 1.0):
+            raise MeasureError(f"flag at code {code} is neither 0 nor 1: {hit}")
+        if hit == 0.0:
             return code
     return CODES
+
+
+def replica_figures(log):
+    """Span, steps and passing code from the deck's printed delays and flags."""
+    figures = read_figures(log, r"(delay_first|delay_settled|hit_settled)_c\d+(_ps)?")
+    settled = per_code(figures, "delay_settled_c{}_ps")
+    first = per_code(figures, "delay_first_c{}_ps")
+    hits = per_code(figures, "hit_settled_c{}")
+    code = passing_code(hits)
+    steps = trim_steps(settled)
+    steps_first = trim_steps(first)
+    return {
+        "span_ps": steps["span"],
+        "step_min_ps": steps["step_min"],
+        "step_max_ps": steps["step_max"],
+        "span_first_ps": steps_first["span"],
+        "step_min_first_ps": steps_first["step_min"],
+        "step_max_first_ps": steps_first["step_max"],
+        "first_settled_diff_max_ps": max(abs(a - b) for a, b in zip(first, settled)),
+        "passing_code": code,
+        "code0_fails": int(hits[0] == 1.0),
+    }
+
+
+def transient_cpu(log):
+    """The transient's CPU seconds from the deck's rusage line."""
+    times = re.findall(r"^Transient analysis time = " + NUMBER + r"\s*$", log, re.MULTILINE)
+    if len(times) != 1:
+        raise MeasureError(f"{len(times)} 'Transient analysis time' lines, expected 1")
+    return float(times[0])
 
 
 def main():
@@ -62,15 +94,7 @@ def main():
     except OSError as error:
         raise MeasureError(f"cannot read run.log: {error}") from error
 
-    # replica delays
-    figures = read_figures(log, r"(delay_first|delay_settled|hit_settled)_c\d+(_ps)?")
-    settled = per_code(figures, "delay_settled_c{}_ps")
-    first = per_code(figures, "delay_first_c{}_ps")
-    hits = per_code(figures, "hit_settled_c{}")
-    if any(hit not in (0.0, 1.0) for hit in hits):
-        raise MeasureError(f"a flag is neither 0 nor 1: {hits}")
-    steps = trim_steps(settled)
-    steps_first = trim_steps(first)
+    figures = replica_figures(log)
 
     # one-bit miss against se at code 0
     waves = read_wrdata(Path(folder) / "miss_c0.txt", ["v(sl15)", "v(se)", "v(ml0)", "v(xlatch0.sense)"])
@@ -80,21 +104,18 @@ def main():
     t_sl = first_crossing(t, waves["v(sl15)"], vdd / 2, "rise", after=SEARCH[0], before=SEARCH[1])
     t_se = first_crossing(t, waves["v(se)"], vdd / 2, "rise", after=SEARCH[0], before=SEARCH[1])
     t_miss = first_crossing(t, ml, trip, "fall", after=SEARCH[0], before=SEARCH[1])
-    crossing = 1e12 * (t_miss - t_sl)
-    flagged = [code for code in range(CODES) if hits[code] == 0.0]
 
-    print(f"span_ps = {steps['span']:.1f}")
-    print(f"step_min_ps = {steps['step_min']:.1f}")
-    print(f"step_max_ps = {steps['step_max']:.1f}")
-    print(f"span_first_ps = {steps_first['span']:.1f}")
-    print(f"step_min_first_ps = {steps_first['step_min']:.1f}")
-    print(f"step_max_first_ps = {steps_first['step_max']:.1f}")
-    print(f"first_settled_diff_max_ps = {max(abs(a - b) for a, b in zip(first, settled)):.1f}")
+    for name in ("span_ps", "step_min_ps", "step_max_ps", "span_first_ps", "step_min_first_ps",
+                 "step_max_first_ps", "first_settled_diff_max_ps"):
+        print(f"{name} = {figures[name]:.1f}")
+    print(f"passing_code = {figures['passing_code']}")
+    print(f"code0_fails = {figures['code0_fails']}")
     print(f"miss_trip_mv = {1e3 * trip:.1f}")
-    print(f"miss_cross_ps = {crossing:.1f}")
-    print(f"code0_lead_ps = {1e12 * (t_miss - t_se):.1f}")
-    print(f"passing_code_est = {passing_code(settled, crossing)}")
-    print(f"passing_code_flag = {flagged[0] if flagged else CODES}")
+    print(f"miss_cross_ps = {1e12 * (t_miss - t_sl):.1f}")
+    # se after the miss's trip crossing at code 0; the flag still reads a hit while this is below
+    # the latch's capture time, which is why the passing code comes from the flags
+    print(f"code0_se_after_cross_ps = {1e12 * (t_se - t_miss):.1f}")
+    print(f"cpu_s = {transient_cpu(log):.1f}")
 
 
 if __name__ == "__main__":

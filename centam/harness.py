@@ -194,6 +194,19 @@ class Result:
     folder: Path
 
 
+# ngspice reports these with varying case and still exits 0 after an aborted transient
+LOG_FAILURES = ("timestep too small", "simulation(s) aborted", "simulation interrupted", "singular matrix",
+                "error:")
+
+
+def check_log(text, folder="."):
+    """Raises RunError when an ngspice log shows an aborted or failed analysis."""
+    lowered = text.lower()
+    for bad in LOG_FAILURES:
+        if bad in lowered:
+            raise RunError(f"ngspice: '{bad}' in {folder}/ngspice.log")
+
+
 def simulate(run, folder, header=None, netlist=None):
     """Writes and runs one deck in folder and reads its waveforms back."""
     header = header or os.environ.get("SIGNOFF_HEADER")
@@ -216,9 +229,7 @@ def simulate(run, folder, header=None, netlist=None):
     text = (folder / "ngspice.log").read_text(errors="replace")
     if code != 0:
         raise RunError(f"ngspice failed in {folder} (exit {code}); see ngspice.log")
-    for bad in ("timestep too small", "Simulation interrupted", "singular matrix", "rror:"):
-        if bad in text:
-            raise RunError(f"ngspice: '{bad}' in {folder}/ngspice.log")
+    check_log(text, folder)
     try:
         wave = measure.read_wrdata(wave_file)
     except measure.MeasureError as error:
@@ -254,7 +265,7 @@ def sweep(folder, trim_supply, trim_temp, log):
         measure.first_crossing(wave["time"], wave["xdut.se"], trim_supply / 2, "rise", after=edge)
         word = flags(result, edge + (SWEEP_NS - 0.2) * 1e-9, trim_supply)
         table[code] = word
-        log(f"sweep code {code}: flags {word:04x}")
+        log(f"sweep code {code}: flags {word:04x}, {result.cpu_s:.1f} s CPU")
         if word == 0:
             break
     return table, cpu

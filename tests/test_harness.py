@@ -112,3 +112,20 @@ def test_sweep_without_sense_enable_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(harness, "simulate", _fake_simulate(table, se_fires=False))
     with pytest.raises(harness.measure.MeasureError):
         harness.trimmed_code(tmp_path, 1.2, 27, lambda text: None)
+
+
+def test_aborted_transient_in_log_fails():
+    # as ngspice 45 printed it at ss: capital T, exit code 0
+    text = ('doAnalyses: TRAN:  Timestep too small; time = 3.98527e-07, timestep = 6.25e-22: trouble with node "clk"\n'
+            "\ntran simulation(s) aborted\n\nNo. of Data Rows : 4752\nngspice-45 done\n")
+    with pytest.raises(harness.RunError):
+        harness.check_log(text)
+
+
+def test_clean_log_passes():
+    harness.check_log("Circuit: * centam macro run, code 5\nNo. of Data Rows : 4752\nngspice-45 done\n")
+
+
+def test_error_line_in_log_fails():
+    with pytest.raises(harness.RunError):
+        harness.check_log("Error: unknown subckt: xdut\n")

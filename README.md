@@ -44,7 +44,7 @@ only at se rising, so they hold through restore, writes, idle cycles and a stopp
 | sl_driver | xschem/sl_driver.sch | input register bit, sl = q and sen, slb = not q and sen |
 | bl_driver | xschem/bl_driver.sch | write driver, bit lines held high outside a write |
 | wl_decoder | xschem/wl_decoder.sch | 4-to-16 decoder from kit cells, gated by wen |
-| trim_bank | xschem/trim_bank.sch | 15 unit cap_cmim behind transmission gates, groups of 1, 2, 4, 8 |
+| trim_bank | xschem/trim_bank.sch | 15 unit cap_cmim on rml, groups of 1, 2, 4, 8, each with a PMOS that holds its bottom plate at vdd when selected |
 | se_gen | xschem/se_gen.sch | rml precharge, skewed detector, se driver gated by se_en |
 | control | xschem/control.sch | operation and address registers, phases, trim latch |
 | wire_loads | xschem/wire_loads.sch | estimated wire capacitance until the core is drawn |
@@ -53,11 +53,38 @@ only at se rising, so they hold through restore, writes, idle cycles and a stopp
 
 ## Results
 
-Figures come from `signoff sim signoff/centam.toml BENCH --corner CORNER` on the schematic with
-estimated wire loads (no block is drawn yet). Each row names its bench. The full table at every
-corner is written by `signoff run` to build/signoff/centam/spec/table.md.
+Each row names its bench and its run. The full table at every corner is written by `signoff run`
+to build/signoff/centam/spec/table.md.
 
-RESULTS_TABLE
+Run A is the whole sign-off, `signoff run signoff/centam.toml`, on 2026-12-22; run B is
+`signoff sim signoff/centam.toml function --corner ss` on the same day, after the function bench's
+tolerance fix (doc/notes/function-ss-timestep.md); in run A the function bench ran at reltol 1e-3,
+and it runs at 1e-4 since. Every figure comes from the schematic with
+estimated wire loads; none comes from an extracted layout or from the model, neither of which
+exists yet. Sense rows ran 5 mismatch samples at each corner.
+
+| row | bench | limit | worst figure | where | status | run |
+|---|---|---|---|---|---|---|
+| search_time | search | at most 3.0 ns | 2.825 ns (tt 1.632, ff 1.120, fs 1.279, sf 2.056) | ss | met | A |
+| search_time_typ (stretch) | search | at most 2.0 ns | 1.632 ns | tt | met | A |
+| function_typ | function | at least 512 flags | 512, no hold error | tt | met | A |
+| function | function | at least 512 flags | 512 at every corner, no hold error | tt, ff, fs, sf (A); ss (B) | met | A, B |
+| match_margin | sense | at least 250 mV | 413.3 mV | sf, sample 5 | met | A |
+| miss_margin | sense | at least 50 mV | 351.0 mV | ff, sample 5 | met | A |
+| se_slack | sense | at least 60 ps | 179.4 ps | ff, sample 5 | met | A |
+| trim_span | trim | at least 750 ps | 817.9 ps | tt | met | A |
+| trim_step_min | trim | at least 50 ps | 51.1 ps | tt | met | A |
+| trim_step_max | trim | at most 60 ps | 58.1 ps | tt | met | A |
+| power | power | at most 0.6 mW | 0.372 mW | tt | met | A |
+| standby_leakage (stretch) | standby | at most 2.0 uA | 2.612 uA | ff, 85 C | missed | A |
+| model_search_time | search | at most 15 % | none: no model yet | | pending | |
+| trim_code_agreement | cosim | at most 1 code | none: no cosim bench yet | | pending | |
+| controller_bench, controller_reset | controller | 0 | none as sign-off rows; `make controller` passes | | pending | |
+| flow_violations, flow_setup_slack, flow_hold_slack | flow | 0 / 0 ns | none: no flow script yet | | pending | |
+
+The controller fused code pass + 3 on every macro run: passing code 2 and fused code 5 at tt, ss,
+ff and fs, passing code 1 and fused code 4 at sf (search and function benches, run A); the sense
+samples passed at code 1 to 3. Code 0 failed in every run.
 
 Rows not met yet, and parts not built yet, are listed in signoff/pending with their figures.
 
@@ -72,7 +99,7 @@ From a fresh clone:
 
 | command | what it does |
 |---|---|
-| `make demo` | writes and searches a pattern at typical (function bench: flags correct of 512) and times eight searches (search bench) |
+| `make demo` | writes and searches a pattern at typical and prints each search's flag word against the expected one with the count of correct flags of 512 (function bench), then times eight searches and prints each search time (search bench) |
 | `bash .ci/run` | installs what it uses, netlists every block, runs the Icarus and Python tests, and runs `signoff run signoff/centam.toml` whole |
 | `make controller` | the trim controller's self-checking Icarus test |
 | `make netlist` | xschem netlists of every block into build/netlist |
@@ -89,6 +116,12 @@ bench finds its code the same way: it runs one short search of KEY per code on t
 code 0 to the first pass, at 1.2 V and 27 C on the corner's process, and replays the flag words to
 the controller RTL in Icarus through a stub with the macro's register and trim-latch timing. The code
 that the controller fuses is the one the bench then uses at the corner's own supply and temperature.
+
+A code passes when the flags read the miss, not when se merely follows the miss's crossing of the
+latch's trip point: the latch still needs time to capture. In the trim bench at tt (run A) se came
+82.9 ps after word 0's one-bit miss crossed its trip point at code 0 and the flag still read a hit,
+and code 2 (about 110 ps later) was the first to read the miss. The se_slack row counts from the
+crossing, as the specification defines it, so its figure includes this capture time.
 
 ## Layout of the repository
 
