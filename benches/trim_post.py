@@ -44,13 +44,13 @@ def per_code(figures, pattern):
 
 
 def passing_code(hits):
-    """First code at which word 0's one-bit miss reads as a miss (flag 0), or CODES if none does."""
-    for code, hit in enumerate(hits):
-        if hit not in (0.0, 1.0):
-            raise MeasureError(f"flag at code {code} is neither 0 nor 1: {hit}")
-        if hit == 0.0:
-            return code
-    return CODES
+    """First code at which word 0's one-bit miss reads as a miss (flag 0), or CODES if none does.
+
+    Every flag is checked, including those after the pass."""
+    bad = [code for code, hit in enumerate(hits) if hit not in (0.0, 1.0)]
+    if bad:
+        raise MeasureError(f"flags at codes {bad} are neither 0 nor 1: {hits}")
+    return next((code for code, hit in enumerate(hits) if hit == 0.0), CODES)
 
 
 def replica_figures(log):
@@ -71,7 +71,7 @@ def replica_figures(log):
         "step_max_first_ps": steps_first["step_max"],
         "first_settled_diff_max_ps": max(abs(a - b) for a, b in zip(first, settled)),
         "passing_code": code,
-        "code0_fails": int(hits[0] == 1.0),
+        "code0_fails": int(code != 0),
     }
 
 

@@ -87,6 +87,13 @@ def test_flag_that_is_a_voltage_fails():
         trim_post.replica_figures(_log(SETTLED, FIRST, hits))
 
 
+def test_flag_that_is_a_voltage_after_the_pass_fails():
+    hits = list(HITS)
+    hits[9] = 1e-7
+    with pytest.raises(MeasureError):
+        trim_post.replica_figures(_log(SETTLED, FIRST, hits))
+
+
 def test_empty_log_fails():
     with pytest.raises(MeasureError):
         trim_post.replica_figures("")
