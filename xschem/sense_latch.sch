@@ -24,17 +24,17 @@ C {lab_pin.sym} 820 -390 0 1 {name=p11 lab=vss}
 C {lab_pin.sym} 820 -420 0 1 {name=p12 lab=vss}
 T {input inverter, P 1.2u / N 0.3u: PMOS-heavy so the trip} 600 -640 0 0 0.15 0.15 {}
 T {sits near 0.65 V at tt (DC), the trip point of the latch} 600 -620 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -520 0 0 {name=MPSEB l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -520 0 0 {name=MPSEB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -550 0 1 {name=p13 lab=vdd}
 C {lab_pin.sym} 1380 -520 0 0 {name=p14 lab=se}
 C {lab_pin.sym} 1420 -490 0 1 {name=p15 lab=seb}
 C {lab_pin.sym} 1420 -520 0 1 {name=p16 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -420 0 0 {name=MNSEB l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -420 0 0 {name=MNSEB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -450 0 1 {name=p17 lab=seb}
 C {lab_pin.sym} 1380 -420 0 0 {name=p18 lab=se}
 C {lab_pin.sym} 1420 -390 0 1 {name=p19 lab=vss}
 C {lab_pin.sym} 1420 -420 0 1 {name=p20 lab=vss}
-T {local se complement, minimum:} 1200 -640 0 0 0.15 0.15 {}
+T {local se complement, 0.3u:} 1200 -640 0 0 0.15 0.15 {}
 T {se fans out to 16 latches} 1200 -620 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=MNM l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -230 0 1 {name=p21 lab=a}
@@ -80,28 +80,28 @@ C {lab_pin.sym} 1420 10 0 1 {name=p51 lab=vss}
 C {lab_pin.sym} 1420 -20 0 1 {name=p52 lab=vss}
 T {master keeper, minimum: clocked, on only while se is high,} 1200 -340 0 0 0.15 0.15 {}
 T {so it never fights the input while the master is open} 1200 -320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MNL l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MNL l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 1 {name=p53 lab=b}
 C {lab_pin.sym} 180 200 0 0 {name=p54 lab=se}
 C {lab_pin.sym} 220 230 0 1 {name=p55 lab=ab}
 C {lab_pin.sym} 220 200 0 1 {name=p56 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 300 0 0 {name=MPL l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 300 0 0 {name=MPL l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 270 0 1 {name=p57 lab=ab}
 C {lab_pin.sym} 180 300 0 0 {name=p58 lab=seb}
 C {lab_pin.sym} 220 330 0 1 {name=p59 lab=b}
 C {lab_pin.sym} 220 300 0 1 {name=p60 lab=vdd}
-T {slave gate, minimum: open while se is high} 0 100 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 180 0 0 {name=MPLI l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {slave gate, 0.3u: open while se is high, on the capture path} 0 100 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 180 0 0 {name=MPLI l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 150 0 1 {name=p61 lab=vdd}
 C {lab_pin.sym} 780 180 0 0 {name=p62 lab=b}
 C {lab_pin.sym} 820 210 0 1 {name=p63 lab=bb}
 C {lab_pin.sym} 820 180 0 1 {name=p64 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 280 0 0 {name=MNLI l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 280 0 0 {name=MNLI l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 250 0 1 {name=p65 lab=bb}
 C {lab_pin.sym} 780 280 0 0 {name=p66 lab=b}
 C {lab_pin.sym} 820 310 0 1 {name=p67 lab=vss}
 C {lab_pin.sym} 820 280 0 1 {name=p68 lab=vss}
-T {slave inverter, minimum} 600 100 0 0 0.15 0.15 {}
+T {slave inverter, P 0.6u / N 0.3u: drives the flag buffer} 600 100 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 140 0 0 {name=MPLF1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 110 0 1 {name=p69 lab=vdd}
 C {lab_pin.sym} 1380 140 0 0 {name=p70 lab=bb}
@@ -124,17 +124,17 @@ C {lab_pin.sym} 1420 410 0 1 {name=p83 lab=vss}
 C {lab_pin.sym} 1420 380 0 1 {name=p84 lab=vss}
 T {slave keeper, minimum: on while se is low, holds the flag} 1200 60 0 0 0.15 0.15 {}
 T {through restore, writes and a stopped clock} 1200 80 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 180 0 0 {name=MPO l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 180 0 0 {name=MPO l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 150 0 1 {name=p85 lab=vdd}
 C {lab_pin.sym} 1980 180 0 0 {name=p86 lab=bb}
 C {lab_pin.sym} 2020 210 0 1 {name=p87 lab=match}
 C {lab_pin.sym} 2020 180 0 1 {name=p88 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 280 0 0 {name=MNO l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 280 0 0 {name=MNO l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 250 0 1 {name=p89 lab=match}
 C {lab_pin.sym} 1980 280 0 0 {name=p90 lab=bb}
 C {lab_pin.sym} 2020 310 0 1 {name=p91 lab=vss}
 C {lab_pin.sym} 2020 280 0 1 {name=p92 lab=vss}
-T {flag buffer, P 1u / N 0.5u: drives an sg13g2_buf_2 input} 1800 100 0 0 0.15 0.15 {}
+T {flag buffer, P 2u / N 1u: drives an sg13g2_buf_2 input} 1800 100 0 0 0.15 0.15 {}
 T {and 20 fF} 1800 120 0 0 0.15 0.15 {}
 C {iopin.sym} 2600 -520 0 0 {name=p93 lab=ml}
 C {ipin.sym} 2600 -490 0 0 {name=p94 lab=pre_b}
