@@ -57,3 +57,24 @@ demo: netlist
 	@grep -h '^# search' build/signoff/centam.sim.function/spec/function/tt/command.log
 	signoff sim signoff/centam.toml search --corner tt
 	@grep -h '^# search' build/signoff/centam.sim.search/spec/search/tt/command.log
+
+# ---------------------------------------------------------------------------
+# drawn core: Magic layout, its sign-off configuration and the doc pictures
+
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_KLAYOUT ?= $(PYTHON_EXE)
+
+.PHONY: layout core-signoff core-pictures
+
+layout: build/layout/cam_core.mag build/layout/cam_core.gds
+
+build/layout/cam_core.mag build/layout/cam_core.gds &: layout/cam_core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/cam_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s build/layout/cam_core.gds || { tail -20 build/layout/magic.log; exit 1; }
+
+core-signoff: layout netlist
+	signoff run signoff/core.toml
+
+core-pictures: build/layout/cam_core.gds
+	$(PYTHON_KLAYOUT) doc/render_core.py build/layout/cam_core.gds doc
