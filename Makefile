@@ -28,7 +28,7 @@ clean:
 CONTROLLER_RTL := rtl/trim_controller.sv
 CONTROLLER_TB := tb/centam_stub.sv tb/trim_controller_tb.sv
 
-.PHONY: controller synth test signoff check demo
+.PHONY: controller synth test signoff check demo crossings
 
 controller: $(CONTROLLER_RTL) $(CONTROLLER_TB)
 	@mkdir -p build/controller
@@ -45,14 +45,18 @@ synth: $(CONTROLLER_RTL)
 test: netlist
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
-	signoff run signoff/centam.toml
+# every configuration in signoff/: the macro with its extracted core, and the core alone
+signoff: netlist layout
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
 
 # what CI runs
 check: netlist synth test signoff
 
 # writes and searches a pattern at typical, then times eight searches
-demo: netlist
+demo: netlist layout
 	signoff sim signoff/centam.toml function --corner tt
 	@grep -h '^# search' build/signoff/centam.sim.function/spec/function/tt/command.log
 	signoff sim signoff/centam.toml search --corner tt
@@ -78,3 +82,8 @@ core-signoff: layout netlist
 
 core-pictures: build/layout/cam_core.gds
 	$(PYTHON_KLAYOUT) doc/render_core.py build/layout/cam_core.gds doc
+
+# each block's shortest bench at the crossings of supply, temperature and passives (outside CI)
+crossings: netlist layout
+	-signoff run crossings/core.toml
+	-signoff run crossings/macro.toml

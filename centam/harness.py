@@ -23,8 +23,13 @@ INPUT_DELAY = 1e-9
 MAX_PASS = 12
 SWEEP_NS = 4.8     # one search, read just before the clock falls
 
-# the blocks above the leaf cells, included as they are
-UPPER = ["cam_core", "centam"]
+# the blocks above the leaf cells, included as they are; cam_core is a leaf from its extracted layout
+UPPER = ["centam"]
+
+
+def state_node(row, col, name):
+    """A core cell's storage node in the extracted netlist, which labels each cell's q and qb."""
+    return f"xdut.xcore.xcell[{WORDS * row + col}]_{name}"
 
 
 class RunError(Exception):
@@ -161,9 +166,9 @@ def deck_text(run, header, netlist):
     if run.words is not None:
         for row, word in enumerate(run.words):
             for col in range(BITS):
-                cell = f"xdut.xcore.xcell[{WORDS * row + col}]"
                 q = (word >> col) & 1
-                lines.append(f".ic v({cell}.q)={{{level(q)}}} v({cell}.qb)={{{level(1 - q)}}}")
+                lines.append(f".ic v({state_node(row, col, 'q')})={{{level(q)}}} "
+                             f"v({state_node(row, col, 'qb')})={{{level(1 - q)}}}")
 
     names = ["clk"] + [f"match[{i}]" for i in range(WORDS)] + list(run.saves)
     quoted = " ".join(f'"{name}"' for name in names)

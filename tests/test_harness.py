@@ -42,8 +42,8 @@ def test_deck_sets_code_cells_and_clock_hold():
     assert "Vtrim_1 n_trim_1 0 PWL(0 {supply})" in deck
     assert "Vtrim_0 n_trim_0 0 PWL(0 {0})" in deck
     # word 0 misses KEY in bit 0 only: KEY bit 0 is 1, so the cell stores 0
-    assert ".ic v(xdut.xcore.xcell[0].q)={0} v(xdut.xcore.xcell[0].qb)={supply}" in deck
-    assert ".ic v(xdut.xcore.xcell[1].q)={supply}" in deck
+    assert ".ic v(xdut.xcore.xcell[0]_q)={0} v(xdut.xcore.xcell[0]_qb)={supply}" in deck
+    assert ".ic v(xdut.xcore.xcell[1]_q)={supply}" in deck
     # clk falls 50 ns late
     assert "5.7000e-08 {supply} 5.7050e-08 {0}" in deck
     assert run.stop() == pytest.approx(harness.FIRST_EDGE + harness.PERIOD + 50e-9)

@@ -75,20 +75,14 @@ C {lab_pin.sym} 1220 120 0 0 {name=l55 lab=se_en}
 C {lab_pin.sym} 1380 80 0 1 {name=l56 lab=se}
 C {lab_pin.sym} 1380 100 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 1380 120 0 1 {name=l58 lab=vss}
-T {estimated wire loads, removed block by block as the layout lands} 1640 30 0 0 0.15 0.15 {}
+T {estimated wire loads outside the drawn core} 1640 30 0 0 0.15 0.15 {}
 C {wire_loads.sym} 1700 100 0 0 {name=xwire}
-C {lab_pin.sym} 1620 50 0 0 {name=l59 lab=ml[15:0]}
-C {lab_pin.sym} 1620 70 0 0 {name=l60 lab=rml}
-C {lab_pin.sym} 1620 90 0 0 {name=l61 lab=sl[15:0]}
-C {lab_pin.sym} 1620 110 0 0 {name=l62 lab=slb[15:0]}
-C {lab_pin.sym} 1620 130 0 0 {name=l63 lab=bl[15:0]}
-C {lab_pin.sym} 1620 150 0 0 {name=l64 lab=blb[15:0]}
-C {lab_pin.sym} 1780 50 0 1 {name=l65 lab=wl[15:0]}
-C {lab_pin.sym} 1780 70 0 1 {name=l66 lab=se}
-C {lab_pin.sym} 1780 90 0 1 {name=l67 lab=pre_b}
-C {lab_pin.sym} 1780 110 0 1 {name=l68 lab=sen}
-C {lab_pin.sym} 1780 130 0 1 {name=l69 lab=wen}
-C {lab_pin.sym} 1780 150 0 1 {name=l70 lab=vss}
+C {lab_pin.sym} 1620 40 0 0 {name=l64 lab=rml}
+C {lab_pin.sym} 1620 60 0 0 {name=l59 lab=se}
+C {lab_pin.sym} 1620 80 0 0 {name=l60 lab=pre_b}
+C {lab_pin.sym} 1620 100 0 0 {name=l61 lab=sen}
+C {lab_pin.sym} 1620 120 0 0 {name=l62 lab=wen}
+C {lab_pin.sym} 1620 140 0 0 {name=l63 lab=vss}
 C {ipin.sym} 2000 -300 0 0 {name=p71 lab=clk}
 C {ipin.sym} 2000 -270 0 0 {name=p72 lab=search}
 C {ipin.sym} 2000 -240 0 0 {name=p73 lab=write}

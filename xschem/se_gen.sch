@@ -22,7 +22,7 @@ C {lab_pin.sym} 720 -230 0 1 {name=l9 lab=fired}
 C {lab_pin.sym} 680 -200 0 0 {name=l10 lab=rml}
 C {lab_pin.sym} 720 -170 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 720 -200 0 1 {name=l12 lab=vss}
-T {enable NAND2, N 2u / P 0.3u: strong pull-down for the early edge; se_en drops se at the clk fall} 840 -270 0 0 0.15 0.15 {}
+T {enable NAND2, N 0.8u / P 0.3u: a light load on the detector, so it tracks the latch input inverter; se_en drops se at the clk fall} 840 -270 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -200 0 0 {name=MPGA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -230 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 1080 -200 0 0 {name=l14 lab=fired}
@@ -33,12 +33,12 @@ C {lab_pin.sym} 1320 -230 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 1280 -200 0 0 {name=l18 lab=se_en}
 C {lab_pin.sym} 1320 -170 0 1 {name=l19 lab=se_b}
 C {lab_pin.sym} 1320 -200 0 1 {name=l20 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -200 0 0 {name=MNGA l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -200 0 0 {name=MNGA l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -230 0 1 {name=l21 lab=se_b}
 C {lab_pin.sym} 1480 -200 0 0 {name=l22 lab=fired}
 C {lab_pin.sym} 1520 -170 0 1 {name=l23 lab=gate}
 C {lab_pin.sym} 1520 -200 0 1 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -200 0 0 {name=MNGB l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -200 0 0 {name=MNGB l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 -230 0 1 {name=l25 lab=gate}
 C {lab_pin.sym} 1680 -200 0 0 {name=l26 lab=se_en}
 C {lab_pin.sym} 1720 -170 0 1 {name=l27 lab=vss}

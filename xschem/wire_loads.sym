@@ -7,45 +7,27 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -60 -70 60 -70 {}
-L 4 60 -70 60 70 {}
-L 4 60 70 -60 70 {}
-L 4 -60 70 -60 -70 {}
-B 5 -82.5 -52.5 -77.5 -47.5 {name=ml[15:0] dir=inout}
-L 4 -80 -50 -60 -50 {}
-T {ml[15:0]} -55 -54 0 0 0.15 0.15 {}
-B 5 -82.5 -32.5 -77.5 -27.5 {name=rml dir=inout}
-L 4 -80 -30 -60 -30 {}
-T {rml} -55 -34 0 0 0.15 0.15 {}
-B 5 -82.5 -12.5 -77.5 -7.5 {name=sl[15:0] dir=inout}
-L 4 -80 -10 -60 -10 {}
-T {sl[15:0]} -55 -14 0 0 0.15 0.15 {}
-B 5 -82.5 7.5 -77.5 12.5 {name=slb[15:0] dir=inout}
-L 4 -80 10 -60 10 {}
-T {slb[15:0]} -55 6 0 0 0.15 0.15 {}
-B 5 -82.5 27.5 -77.5 32.5 {name=bl[15:0] dir=inout}
-L 4 -80 30 -60 30 {}
-T {bl[15:0]} -55 26 0 0 0.15 0.15 {}
-B 5 -82.5 47.5 -77.5 52.5 {name=blb[15:0] dir=inout}
-L 4 -80 50 -60 50 {}
-T {blb[15:0]} -55 46 0 0 0.15 0.15 {}
-B 5 77.5 -52.5 82.5 -47.5 {name=wl[15:0] dir=inout}
-L 4 80 -50 60 -50 {}
-T {wl[15:0]} 55 -54 0 1 0.15 0.15 {}
-B 5 77.5 -32.5 82.5 -27.5 {name=se dir=inout}
-L 4 80 -30 60 -30 {}
-T {se} 55 -34 0 1 0.15 0.15 {}
-B 5 77.5 -12.5 82.5 -7.5 {name=pre_b dir=inout}
-L 4 80 -10 60 -10 {}
-T {pre_b} 55 -14 0 1 0.15 0.15 {}
-B 5 77.5 7.5 82.5 12.5 {name=sen dir=inout}
-L 4 80 10 60 10 {}
-T {sen} 55 6 0 1 0.15 0.15 {}
-B 5 77.5 27.5 82.5 32.5 {name=wen dir=inout}
-L 4 80 30 60 30 {}
-T {wen} 55 26 0 1 0.15 0.15 {}
-B 5 77.5 47.5 82.5 52.5 {name=vss dir=inout}
-L 4 80 50 60 50 {}
-T {vss} 55 46 0 1 0.15 0.15 {}
+L 4 -60 -80 60 -80 {}
+L 4 60 -80 60 60 {}
+L 4 60 60 -60 60 {}
+L 4 -60 60 -60 -80 {}
+B 5 -82.5 -62.5 -77.5 -57.5 {name=rml dir=inout}
+L 4 -80 -60 -60 -60 {}
+T {rml} -55 -64 0 0 0.15 0.15 {}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=se dir=inout}
+L 4 -80 -40 -60 -40 {}
+T {se} -55 -44 0 0 0.15 0.15 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=pre_b dir=inout}
+L 4 -80 -20 -60 -20 {}
+T {pre_b} -55 -24 0 0 0.15 0.15 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=sen dir=inout}
+L 4 -80 0 -60 0 {}
+T {sen} -55 -4 0 0 0.15 0.15 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=wen dir=inout}
+L 4 -80 20 -60 20 {}
+T {wen} -55 16 0 0 0.15 0.15 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=vss dir=inout}
+L 4 -80 40 -60 40 {}
+T {vss} -55 36 0 0 0.15 0.15 {}
 T {@symname} 0 -5 0 0 0.2 0.2 {hcenter=true}
-T {@name} 0 -85 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 -95 0 0 0.2 0.2 {hcenter=true}
