@@ -41,10 +41,18 @@ proc via2 {x y} {
     rect v2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
+proc via3 {x y} {
+    rect v3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc via4 {x y} {
+    rect v4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
 # Both cells share one floor plan: compare strip at the bottom, access and pull-down
 # strip in the middle, pull-ups in the N-well on top. The qb and q gates are two poly
-# columns running through all three strips. Rows are horizontal on Metal3 (ml, vss,
-# wl, vdd), columns vertical on Metal2 (sl, bl, blb, slb).
+# columns running through all three strips. Columns are vertical on Metal2 (sl, bl,
+# blb, slb). Rows are horizontal: vss, wl and vdd on Metal3, ml alone on Metal5.
 proc draw_common {kind} {
     # compare strip: vss | sl | mid1 | qb | ml | q | mid2 | slb | vss
     rect ndiff 1.07 0.50 3.13 1.00
@@ -129,18 +137,22 @@ proc draw_common {kind} {
     }
     via2 2.10 0.75
 
-    # matchline drain down to the ml rail
+    # matchline drain up to the ml rail
     rect m1 1.995 0.015 2.205 0.88
     via1 2.10 0.12 h
     rect m2 1.85 0.015 2.35 0.305
     via2 2.10 0.12
+    rect m3 1.85 0.015 2.35 0.305
+    via3 2.10 0.12
+    rect m4 1.85 0.015 2.35 0.305
+    via4 2.10 0.12
 
-    # vdd: pull-up sources and the N-well tie
+    # vdd: pull-up sources and the N-well tie, on a rail kept low in the cell
     rect m1 1.995 2.52 2.205 3.33
     rect m1 2.07 3.07 2.33 3.33
     via1 2.10 2.97
-    rect m2 1.85 2.825 2.35 3.115
-    via2 2.10 2.97
+    rect m2 1.955 2.505 2.245 3.115
+    via2 2.10 2.65
 
     # storage nodes: q on the left, qb on the right
     rect m1 1.42 1.57 1.61 2.73
@@ -156,9 +168,9 @@ proc draw_common {kind} {
     # rows on Metal3
     rect m3 0.0 0.60 4.2 0.90
     rect m3 0.0 1.985 4.2 2.285
-    rect m3 0.0 2.82 4.2 3.12
+    rect m3 0.0 2.50 4.2 2.80
     label_on vss m3 0.2 0.60 0.4 0.90
-    label_on vdd m3 0.2 2.82 0.4 3.12
+    label_on vdd m3 0.2 2.50 0.4 2.80
     label_on q m1 1.42 1.90 1.61 2.0
     label_on qb m1 2.59 1.90 2.78 2.0
 }
@@ -182,8 +194,10 @@ proc draw_cell {name {kind cell}} {
     rect pc 2.12 2.05 2.28 2.21
     rect m1 1.42 2.05 2.33 2.21
 
-    rect m3 0.0 0.015 4.2 0.225
-    label_on ml m3 0.2 0.015 0.4 0.225
+    # ml runs on Metal5, away from the Metal3 rails. On Metal3 between vss and the
+    # next row's vdd it carried 15 to 20 fF of wiring, which slowed a one-bit miss.
+    rect m5 0.0 0.015 4.2 0.225
+    label_on ml m5 0.2 0.015 0.4 0.225
     label_on wl m3 0.2 1.985 0.4 2.285
     save $name
 
@@ -219,8 +233,8 @@ proc draw_replica {name dg} {
     rect pc 2.12 2.05 2.28 2.21
     rect m1 2.12 1.60 2.28 2.26
 
-    rect m3 0.15 0.015 4.05 0.225
-    label_on rml m3 0.3 0.015 0.5 0.225
+    rect m5 0.15 0.015 4.05 0.225
+    label_on rml m5 0.3 0.015 0.5 0.225
     save $name
 
 }
@@ -267,13 +281,12 @@ for {set column 0} {$column < $columns} {incr column} {
 for {set column 0} {$column < $columns - 1} {incr column} {
     if {$column == 7} continue
     set x [expr {($column + 1) * $pitch_x}]
-    rect m3 [expr {$x - 0.6}] [expr {$top + 0.015}] [expr {$x + 0.6}] [expr {$top + 0.225}]
+    rect m5 [expr {$x - 0.6}] [expr {$top + 0.015}] [expr {$x + 0.6}] [expr {$top + 0.225}]
 }
-rect m3 0.15 [expr {$top + 0.015}] 1.0 [expr {$top + 0.225}]
-rect m3 0.15 [expr {$top + 2.82}] 1.0 [expr {$top + 3.12}]
-rect m4 0.45 [expr {$top + 0.015}] 0.75 [expr {$top + 3.12}]
-rect v3 0.50 [expr {$top + 0.02}] 0.70 [expr {$top + 0.22}]
-rect v3 0.50 [expr {$top + 2.87}] 0.70 [expr {$top + 3.07}]
+rect m5 0.45 [expr {$top + 0.015}] 0.75 [expr {$top + 2.80}]
+rect m4 0.30 [expr {$top + 2.50}] 0.90 [expr {$top + 2.80}]
+via4 0.60 [expr {$top + 2.65}]
+via3 0.60 [expr {$top + 2.65}]
 
 # supply straps on Metal4 beyond column 15
 set right [expr {$columns * $pitch_x}]
@@ -284,8 +297,8 @@ for {set row 0} {$row <= $rows} {incr row} {
     set y [expr {$row * $pitch_y}]
     rect m3 [expr {$right - 0.3}] [expr {$y + 0.60}] [expr {$vss_x + 0.35}] [expr {$y + 0.90}]
     rect v3 [expr {$vss_x + 0.05}] [expr {$y + 0.65}] [expr {$vss_x + 0.25}] [expr {$y + 0.85}]
-    rect m3 [expr {$right - 0.3}] [expr {$y + 2.82}] [expr {$vdd_x + 0.35}] [expr {$y + 3.12}]
-    rect v3 [expr {$vdd_x + 0.05}] [expr {$y + 2.87}] [expr {$vdd_x + 0.25}] [expr {$y + 3.07}]
+    rect m3 [expr {$right - 0.3}] [expr {$y + 2.50}] [expr {$vdd_x + 0.35}] [expr {$y + 2.80}]
+    rect v3 [expr {$vdd_x + 0.05}] [expr {$y + 2.55}] [expr {$vdd_x + 0.25}] [expr {$y + 2.75}]
 }
 rect m4 $vss_x 0 [expr {$vss_x + 0.3}] $height
 rect m4 $vdd_x 0 [expr {$vdd_x + 0.3}] $height
@@ -299,10 +312,10 @@ proc port_on {name layer x0 y0 x1 y1} {
 
 for {set row 0} {$row < $rows} {incr row} {
     set y [expr {$row * $pitch_y}]
-    port_on ml\[$row\] m3 0.0 [expr {$y + 0.015}] 0.6 [expr {$y + 0.225}]
+    port_on ml\[$row\] m5 0.0 [expr {$y + 0.015}] 0.6 [expr {$y + 0.225}]
     port_on wl\[$row\] m3 0.0 [expr {$y + 1.985}] 0.6 [expr {$y + 2.285}]
 }
-port_on rml m3 [expr {8 * $pitch_x + 0.15}] [expr {$top + 0.015}] [expr {8 * $pitch_x + 0.75}] [expr {$top + 0.225}]
+port_on rml m5 [expr {8 * $pitch_x + 0.15}] [expr {$top + 0.015}] [expr {8 * $pitch_x + 0.75}] [expr {$top + 0.225}]
 for {set column 0} {$column < $columns} {incr column} {
     set x [expr {$column * $pitch_x}]
     foreach {name offset} {sl 0.115 bl 0.535 blb 3.455 slb 3.875} {
