@@ -77,7 +77,6 @@ C {lab_pin.sym} 1380 100 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 1380 120 0 1 {name=l58 lab=vss}
 T {estimated wire loads outside the drawn core} 1640 30 0 0 0.15 0.15 {}
 C {wire_loads.sym} 1700 100 0 0 {name=xwire}
-C {lab_pin.sym} 1620 40 0 0 {name=l64 lab=rml}
 C {lab_pin.sym} 1620 60 0 0 {name=l59 lab=se}
 C {lab_pin.sym} 1620 80 0 0 {name=l60 lab=pre_b}
 C {lab_pin.sym} 1620 100 0 0 {name=l61 lab=sen}

@@ -6,16 +6,12 @@ S {}
 E {}
 T {estimated wire loads outside the drawn core, at 0.2 fF/um} 0 -420 0 0 0.3 0.3 {}
 T {the core's own lines come from its extracted layout} 0 -395 0 0 0.15 0.15 {}
-T {rml: tap from column 8 past the eight pad cells to se_gen and the bank beside the latches, 34 um} 40 -270 0 0 0.15 0.15 {}
-C {capa.sym} 100 -200 0 0 {name=crml m=1 value=7f}
-C {lab_pin.sym} 100 -230 0 0 {name=l1 lab=rml}
-C {lab_pin.sym} 100 -170 0 0 {name=l2 lab=vss}
-T {se: along 16 latches, 60 um} 1440 -270 0 0 0.15 0.15 {}
-C {capa.sym} 1500 -200 0 0 {name=cse m=1 value=12f}
+T {se: se_gen sits at the far end of the replica row, by the always-miss cell, so se runs back across the row and along the 16 latches, 130 um} 1440 -270 0 0 0.15 0.15 {}
+C {capa.sym} 1500 -200 0 0 {name=cse m=1 value=26f}
 C {lab_pin.sym} 1500 -230 0 0 {name=l15 lab=se}
 C {lab_pin.sym} 1500 -170 0 0 {name=l16 lab=vss}
-T {pre_b: 16 latches and the replica, 67 um} 1640 -270 0 0 0.15 0.15 {}
-C {capa.sym} 1700 -200 0 0 {name=cpre m=1 value=13f}
+T {pre_b: 16 latches, then across the row to the replica precharge, 130 um; se_en and t[3:0] also run there and settle long before se, so they carry none} 1640 -270 0 0 0.15 0.15 {}
+C {capa.sym} 1700 -200 0 0 {name=cpre m=1 value=26f}
 C {lab_pin.sym} 1700 -230 0 0 {name=l17 lab=pre_b}
 C {lab_pin.sym} 1700 -170 0 0 {name=l18 lab=vss}
 T {sen: along 16 drivers, 67 um} 40 -70 0 0 0.15 0.15 {}
@@ -26,7 +22,6 @@ T {wen: along 16 drivers, 67 um} 240 -70 0 0 0.15 0.15 {}
 C {capa.sym} 300 0 0 0 {name=cwen m=1 value=13f}
 C {lab_pin.sym} 300 -30 0 0 {name=l21 lab=wen}
 C {lab_pin.sym} 300 30 0 0 {name=l22 lab=vss}
-C {iopin.sym} 2000 -330 0 0 {name=p29 lab=rml}
 C {iopin.sym} 2000 -300 0 0 {name=p30 lab=se}
 C {iopin.sym} 2000 -270 0 0 {name=p31 lab=pre_b}
 C {iopin.sym} 2000 -240 0 0 {name=p32 lab=sen}

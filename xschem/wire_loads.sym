@@ -11,9 +11,6 @@ L 4 -60 -80 60 -80 {}
 L 4 60 -80 60 60 {}
 L 4 60 60 -60 60 {}
 L 4 -60 60 -60 -80 {}
-B 5 -82.5 -62.5 -77.5 -57.5 {name=rml dir=inout}
-L 4 -80 -60 -60 -60 {}
-T {rml} -55 -64 0 0 0.15 0.15 {}
 B 5 -82.5 -42.5 -77.5 -37.5 {name=se dir=inout}
 L 4 -80 -40 -60 -40 {}
 T {se} -55 -44 0 0 0.15 0.15 {}
