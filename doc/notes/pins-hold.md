@@ -18,4 +18,11 @@ Every input register is clocked by ck, which is clk after the sg13g2_buf_8 in co
 
 ## Fix
 
-The control is being reworked so that every input sits in a latch that is open while clk is low and closes at the rising edge, with the din latches' gate taken from a control output. The pins bench reads the wiring from the netlisted top, so it runs on the reworked control unchanged and will show whether the hold is met.
+Every input now sits in a latch that is open while ck is low, and ck is taken straight from the clk pin through an OR2 with the restore delay and a buf_8, so it rises one or two gates after the pin. The search, write, addr and trim latches are sg13g2_dllrq_1 in control, and the din latch in each sl_driver lost its slave stage. Each input also passes a delay before its latch, long enough to cover the latch's own clock path at every corner: an sg13g2_dlygate4sd3_1 in control, and two inverters with 0.8 um gates in sl_driver. The delay moves into setup, which has the whole cycle to spare.
+
+| corner | hold_din_ps | hold_op_ps | hold_addr_ps | hold_trim_ps | hold_ps | setup, worst group |
+|---|---|---|---|---|---|---|
+| ss | -284.7 | -259.1 | -263.7 | -263.7 | -259.1 | 360.1 ps (din) |
+| ff | -341.5 | -227.7 | -228.9 | -228.9 | -227.7 | 395.5 ps (din) |
+
+Figures from `signoff sim signoff/centam.toml pins --corner ss` and `--corner ff` on the schematic after the change. The row pin_hold in signoff/centam.toml now holds hold_ps at zero or less at ss and ff.
