@@ -10,6 +10,20 @@ from centam import measure
 
 # a hit, then all missing, so at least one flag moves in every timed search
 HIT_WORDS = [0, 5, 10, 15]
+# The KEY search after the hit of word 0 is traced: column 0 mismatches, ml[0] is a one-bit miss and
+# match[0] falls.
+TRACED = 2
+TRACED_WORD = HIT_WORDS[0]
+
+
+def traced_signals():
+    """Macro nodes of the traced search and the edge each makes after the clock rises."""
+    column = TRACED_WORD
+    line = f"sl[{column}]" if (KEY >> column) & 1 else f"slb[{column}]"
+    return [("ck", "xdut.ck", "rise"), ("pre_b", "xdut.pre_b", "rise"), ("sen", "xdut.sen", "rise"),
+            (line, f"xdut.{line}", "rise"), (f"ml[{TRACED_WORD}]", f"xdut.ml[{TRACED_WORD}]", "fall"),
+            ("rml", "xdut.rml", "fall"), ("se", "xdut.se", "rise"),
+            (f"match[{TRACED_WORD}]", f"match[{TRACED_WORD}]", "fall")]
 
 
 def sequence(words):
@@ -24,7 +38,8 @@ def main():
     code, first_pass, sweep_cpu = trimmed_code(here.folder, here.trim_vdd, here.trim_temp, log)
     words = trim_words()
     cycles = sequence(words)
-    run = Run(cycles=cycles, code=code, words=words)
+    saves = [node for _, node, _ in traced_signals() if node.startswith("xdut.")]
+    run = Run(cycles=cycles, code=code, words=words, saves=saves)
     result = simulate(run, here.folder / "search")
     wave = result.wave
     time = wave["time"]
@@ -43,6 +58,13 @@ def main():
                                       here.vdd)
         log(f"search {k} key {cycle.din:04x}: {elapsed * 1e9:.3f} ns")
         worst = max(worst, elapsed)
+
+    # crossings of the traced search
+    edge = run.edges()[TRACED]
+    signals = [(name, wave[node], direction) for name, node, direction in traced_signals()]
+    delays = measure.crossing_times(time, wave["clk"], signals, here.vdd, edge - PERIOD / 4, edge + PERIOD / 2)
+    for name, delay in delays.items():
+        log(f"crossing {name} = {delay * 1e12:.1f} ps")
 
     report("search_time_ns", round(worst * 1e9, 4))
     report("trim_code", code)

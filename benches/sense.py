@@ -4,21 +4,24 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from centam.harness import (Cycle, Run, KEY, WORDS, PERIOD, bench, corner, flags, hits, log, report, sample_time,
-                            simulate, trimmed_code)
+from centam.harness import (Cycle, Run, KEY, WORDS, PERIOD, bench, corner, flags, hits, log, miss_columns, report,
+                            sample_time, seed, simulate, trimmed_code)
 from centam import measure
 
-# every word holds KEY. The all-match search comes first, so the one-bit misses right after it
-# see whatever the matchlines kept from a hit. KEY has bit 15 high and bit 14 low, so the two
-# miss searches use one compare stack each.
-MISS_BITS = (15, 14)
+# Every word holds KEY. The all-match search comes first, so the one-bit misses right after it
+# see whatever the matchlines kept from a hit. The two miss columns come from the seed, one where
+# KEY has a 1 and one where it has a 0, so the miss searches use one compare stack each and five
+# samples cover ten columns.
 
 
 def main():
     here = corner()
     code, first_pass, sweep_cpu = trimmed_code(here.folder, here.trim_vdd, here.trim_temp, log)
+    sample = seed()
+    columns = miss_columns(sample)
+    log(f"seed {sample}: miss columns {columns[0]} (KEY 1) and {columns[1]} (KEY 0)")
     words = [KEY] * WORDS
-    cycles = [Cycle("search", KEY)] + [Cycle("search", KEY ^ (1 << bit)) for bit in MISS_BITS]
+    cycles = [Cycle("search", KEY)] + [Cycle("search", KEY ^ (1 << bit)) for bit in columns]
     saves = ["xdut.se"] + [f"xdut.ml[{i}]" for i in range(WORDS)] + [f"xdut.xsa[{i}].sense" for i in range(WORDS)]
     run = Run(cycles=cycles, code=code, words=words, saves=saves)
     result = simulate(run, here.folder / "sense")
@@ -27,11 +30,12 @@ def main():
     mls = [wave[f"xdut.ml[{i}]"] for i in range(WORDS)]
     edges = run.edges()
 
+    observed = [flags(result, sample_time(run, k), here.vdd) for k in range(len(cycles))]
+    expected = [hits(words, cycle.din) for cycle in cycles]
     for k, cycle in enumerate(cycles):
-        word = flags(result, sample_time(run, k), here.vdd)
-        expected = hits(words, cycle.din)
-        if word != expected:
-            log(f"search {k} key {cycle.din:04x}: flags {word:04x}, expected {expected:04x}")
+        if observed[k] != expected[k]:
+            log(f"search {k} key {cycle.din:04x}: flags {observed[k]:04x}, expected {expected[k]:04x}")
+    wrong = WORDS * len(cycles) - measure.count_correct(observed, expected)
 
     # trip points from the first miss search: ml falls in evaluate and rises in restore
     fall = (edges[1], edges[1] + PERIOD / 2)
@@ -48,6 +52,7 @@ def main():
     log(f"worst match word {match['match_worst']}, miss words {[item['miss_worst'] for item in misses]}, "
         f"slack words {[item['slack_worst'] for item in misses]}")
 
+    report("wrong_flags", wrong)
     report("match_margin_mv", round(match["match_margin_mv"], 1))
     report("miss_margin_mv", round(miss_margin, 1))
     report("se_slack_ps", round(slack, 1))

@@ -2,6 +2,7 @@
 
 import json
 import os
+import re
 import resource
 import subprocess
 from dataclasses import dataclass, field
@@ -22,6 +23,7 @@ EDGE = 50e-12
 INPUT_DELAY = 1e-9
 MAX_PASS = 12
 SWEEP_NS = 4.8     # one search, read just before the clock falls
+SOLVER = "klu"
 
 # the blocks above the leaf cells, included as they are
 UPPER = ["cam_core", "centam"]
@@ -67,6 +69,7 @@ class Run:
     saves: list = field(default_factory=list)
     reltol: str | None = None      # looser tolerance for long logic-level runs
     stop_ns: float | None = None   # cut the run short after the first edge
+    max_step_ns: float = 0.5
 
     def edges(self):
         return [FIRST_EDGE + k * PERIOD for k in range(len(self.cycles))]
@@ -118,13 +121,15 @@ def level(bit):
     return "supply" if bit else "0"
 
 
-def deck_text(run, header, netlist):
-    """The ngspice deck of one macro run."""
-    lines = [f"* centam macro run, code {run.code}",
+def _circuit(run, header, netlist, title, trim_dc=False):
+    """Bench, macro and initial conditions of a run. With trim_dc the trim pins have DC sources that alter can set."""
+    lines = [title,
              f".include {header}",
              f".include {netlist}"]
     lines += [f".include {NETLIST / name}.spice" for name in UPPER]
     lines.append(f".param supply = {{{run.supply}}}")
+    if SOLVER:
+        lines.append(f".option {SOLVER}")
     if run.reltol:
         lines.append(f".option reltol={run.reltol}")
     if run.temp:
@@ -145,7 +150,10 @@ def deck_text(run, header, netlist):
         pins[f"trim[{i}]"] = lambda c, i=i: level((run.code >> i) & 1)
     for pin, value_of in pins.items():
         name = pin.replace("[", "_").replace("]", "")
-        lines.append(_pwl(_input_changes(run, value_of), name))
+        if trim_dc and pin.startswith("trim"):
+            lines.append(f"V{name} n_{name} 0 DC {{{value_of(run.cycles[0])}}}")
+        else:
+            lines.append(_pwl(_input_changes(run, value_of), name))
         lines.append(f"Xb{name} {pin} n_{name} vbench 0 sg13g2_buf_1")
 
     # flag loads
@@ -165,18 +173,72 @@ def deck_text(run, header, netlist):
                 q = (word >> col) & 1
                 lines.append(f".ic v({cell}.q)={{{level(q)}}} v({cell}.qb)={{{level(1 - q)}}}")
 
+    return lines
+
+
+def _quoted(run):
     names = ["clk"] + [f"match[{i}]" for i in range(WORDS)] + list(run.saves)
-    quoted = " ".join(f'"{name}"' for name in names)
+    return " ".join(f'"{name}"' for name in names)
+
+
+def _tran(run):
+    return f"tran 50p {run.stop():.4e} 0 {run.max_step_ns:g}n uic"
+
+
+def deck_text(run, header, netlist):
+    """The ngspice deck of one macro run."""
+    lines = _circuit(run, header, netlist, f"* centam macro run, code {run.code}")
+    quoted = _quoted(run)
     lines += [".control",
               "set num_threads=1",
               "set wr_singlescale",
               "set wr_vecnames",
               f"save {quoted} vdd#branch",
-              f"tran 50p {run.stop():.4e} 0 0.5n uic",
+              _tran(run),
               f"wrdata wave.dat {quoted} vdd#branch",
               "quit",
               ".endc",
               ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def sweep_file(code):
+    return f"sweep_{code:02d}.dat"
+
+
+def sweep_deck_text(run, header, netlist, trim_supply, when):
+    """One ngspice process that runs the search of run at codes 0 to 15 and quits after the first code
+    whose flags are all below 0.3 trim_supply.
+
+    Each code writes its waveforms to sweep_CC.dat and echoes its flag measures as
+    'sweep CC flags v0 .. v15'.
+    """
+    lines = _circuit(run, header, netlist, "* centam trim sweep, codes 0 to 15 in one process", trim_dc=True)
+    quoted = _quoted(run)
+    low = 0.3 * trim_supply
+    lines += [".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              f"save {quoted}"]
+    for code in range(16):
+        lines.append(f"* code {code}")
+        lines += [f"alter vtrim_{bit} dc = {trim_supply if (code >> bit) & 1 else 0}" for bit in range(4)]
+        lines += [_tran(run), f"wrdata {sweep_file(code)} {quoted}"]
+        # A failed measure keeps the value it was given, so each starts far below any node voltage
+        # and a low flag can still undershoot ground slightly.
+        for i in range(WORDS):
+            lines += [f"let flag_{i} = {UNMEASURED:g}",
+                      f'meas tran flag_{i} find v("match[{i}]") at={when:.4e}']
+        lines.append(f"echo sweep {code} flags " + " ".join(f"$&flag_{i}" for i in range(WORDS)))
+        lines.append("let high = " + " + ".join(f"(flag_{i} gt {low:.4g})" for i in range(WORDS)))
+        lines.append("let failed = " + " + ".join(f"(flag_{i} lt {UNMEASURED / 2:g})" for i in range(WORDS)))
+        lines += ["if high + failed eq 0",
+                  f"  echo sweep passes at {code}",
+                  "  quit",
+                  "end",
+                  "destroy all"]
+    lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -207,20 +269,20 @@ def check_log(text, folder="."):
             raise RunError(f"ngspice: '{bad}' in {folder}/ngspice.log")
 
 
-def simulate(run, folder, header=None, netlist=None):
-    """Writes and runs one deck in folder and reads its waveforms back."""
+def _inputs(header, netlist):
     header = header or os.environ.get("SIGNOFF_HEADER")
     netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise RunError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner header and the cells")
-    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    return Path(header).resolve(), Path(netlist).resolve()
+
+
+def ngspice(folder, deck):
+    """Runs deck in folder and returns the log text and the CPU seconds it took."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
-    (folder / "deck.sp").write_text(deck_text(run, header, netlist))
-    wave_file = folder / "wave.dat"
-    if wave_file.exists():
-        wave_file.unlink()
+    (folder / "deck.sp").write_text(deck)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     with open(folder / "ngspice.log", "w") as log:
         code = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
@@ -230,6 +292,17 @@ def simulate(run, folder, header=None, netlist=None):
     if code != 0:
         raise RunError(f"ngspice failed in {folder} (exit {code}); see ngspice.log")
     check_log(text, folder)
+    return text, cpu
+
+
+def simulate(run, folder, header=None, netlist=None):
+    """Writes and runs one deck in folder and reads its waveforms back."""
+    header, netlist = _inputs(header, netlist)
+    folder = Path(folder)
+    wave_file = folder / "wave.dat"
+    if wave_file.exists():
+        wave_file.unlink()
+    text, cpu = ngspice(folder, deck_text(run, header, netlist))
     try:
         wave = measure.read_wrdata(wave_file)
     except measure.MeasureError as error:
@@ -249,25 +322,91 @@ def sample_time(run, k):
 
 # trim sweep and replay
 
-def sweep(folder, trim_supply, trim_temp, log):
-    """One short search of KEY per code, cells holding the trim words, from code 0 to the first pass.
+SWEEP_ECHO = re.compile(r"^sweep (\d+) flags(.*)$", re.MULTILINE)
+SWEEP_PASS = re.compile(r"^sweep passes at (\d+)\s*$", re.MULTILINE)
+# wrdata rounds to eight digits, so its value and the deck's own measure differ by far less than this
+ECHO_TOLERANCE = 1e-3
+UNMEASURED = -1000.0
 
-    Returns the flag words by code and the total CPU time.
+
+def sweep_echoes(text):
+    """The flag measures that the sweep deck echoed, by code, and the code it stopped at, if any."""
+    echoes = {}
+    for match in SWEEP_ECHO.finditer(text):
+        code = int(match.group(1))
+        try:
+            values = [float(field) for field in match.group(2).split()]
+        except ValueError:
+            raise RunError(f"sweep code {code}: garbled flag measures '{match.group(2).strip()}'") from None
+        if len(values) != WORDS:
+            raise RunError(f"sweep code {code}: {len(values)} flag measures, expected {WORDS}")
+        if code in echoes:
+            raise RunError(f"sweep code {code} was echoed twice")
+        echoes[code] = values
+    passes = [int(code) for code in SWEEP_PASS.findall(text)]
+    if len(passes) > 1:
+        raise RunError(f"the sweep stopped more than once: {passes}")
+    return echoes, (passes[0] if passes else None)
+
+
+def sweep_words(folder, text, edge, trim_supply):
+    """Flag words by code from one sweep process, each cross-checked with the deck's own measures.
+
+    The codes must run from 0 without a gap, every code before the last must fail, and the last must
+    pass, unless it is code 15.
     """
-    table, cpu = {}, 0.0
-    for code in range(16):
-        run = Run(cycles=[Cycle("search", KEY)], code=code, supply="trim_vdd", temp="trim_temp",
-                  words=trim_words(), saves=["xdut.se"], stop_ns=SWEEP_NS)
-        result = simulate(run, Path(folder) / f"sweep_{code:02d}")
-        cpu += result.cpu_s
-        wave = result.wave
-        edge = run.edges()[0]
+    folder = Path(folder)
+    echoes, stopped = sweep_echoes(text)
+    codes = sorted(echoes)
+    if not codes or codes != list(range(len(codes))):
+        raise RunError(f"sweep codes {codes} do not run from 0 without a gap")
+    when = edge + (SWEEP_NS - 0.2) * 1e-9
+
+    table = {}
+    for code in codes:
+        wave = measure.read_wrdata(folder / sweep_file(code))
         measure.first_crossing(wave["time"], wave["xdut.se"], trim_supply / 2, "rise", after=edge)
-        word = flags(result, edge + (SWEEP_NS - 0.2) * 1e-9, trim_supply)
-        table[code] = word
-        log(f"sweep code {code}: flags {word:04x}, {result.cpu_s:.1f} s CPU")
-        if word == 0:
-            break
+        levels = [wave[f"match[{i}]"] for i in range(WORDS)]
+        for i, echoed in enumerate(echoes[code]):
+            value = measure.value_at(wave["time"], levels[i], when)
+            if abs(echoed - value) > ECHO_TOLERANCE:
+                raise RunError(f"sweep code {code}: match[{i}] measured {echoed} V in the deck, "
+                               f"{value:.4f} V in {sweep_file(code)}")
+        table[code] = measure.flag_word(wave["time"], levels, when, trim_supply)
+
+    last = codes[-1]
+    early = [code for code in codes[:-1] if table[code] == 0]
+    if early:
+        raise RunError(f"the sweep ran past a passing code ({early[0]})")
+    if table[last] == 0 and stopped != last:
+        raise RunError(f"code {last} passes but the deck did not stop there")
+    if table[last] != 0 and (stopped is not None or last != 15):
+        raise RunError(f"the sweep stopped at code {last}, which fails with flags {table[last]:04x}")
+    return table
+
+
+def sweep(folder, trim_supply, trim_temp, log, header=None, netlist=None):
+    """One short search of KEY per code, cells holding the trim words, from code 0 to the first pass, all in
+    one ngspice process.
+
+    Returns the flag words by code and the CPU time.
+    """
+    header, netlist = _inputs(header, netlist)
+    folder = Path(folder) / "sweep"
+    run = Run(cycles=[Cycle("search", KEY)], code=0, supply="trim_vdd", temp="trim_temp",
+              words=trim_words(), saves=["xdut.se"], stop_ns=SWEEP_NS)
+    edge = run.edges()[0]
+    if folder.exists():
+        for old in folder.glob("sweep_*.dat"):
+            old.unlink()
+    text, cpu = ngspice(folder, sweep_deck_text(run, header, netlist, trim_supply, edge + (SWEEP_NS - 0.2) * 1e-9))
+    try:
+        table = sweep_words(folder, text, edge, trim_supply)
+    except measure.MeasureError as error:
+        raise RunError(f"{folder}: {error}") from None
+    for code, word in table.items():
+        log(f"sweep code {code}: flags {word:04x}")
+    log(f"sweep of {len(table)} codes: {cpu:.1f} s CPU")
     return table, cpu
 
 
@@ -300,6 +439,42 @@ def corner():
                       Path(os.environ["SIGNOFF_DIR"]))
     except (KeyError, ValueError) as error:
         raise RunError(f"signoff's corner settings are missing or garbled: {error}") from None
+
+
+HEADER_SEED = re.compile(r"^\.option\b.*\bseed\s*=\s*(\S+)", re.MULTILINE | re.IGNORECASE)
+
+
+def seed():
+    """The mismatch seed of this run.
+
+    A sample run gets SIGNOFF_SEED. A nominal run leaves it empty, but its header still sets
+    .option seed=1, so the header is read as well and the two must agree.
+    """
+    given = os.environ.get("SIGNOFF_SEED", "").strip()
+    header = os.environ.get("SIGNOFF_HEADER")
+    try:
+        found = HEADER_SEED.findall(Path(header).read_text()) if header else []
+    except OSError as error:
+        raise RunError(f"cannot read the corner header: {error}") from None
+    values = set(found + ([given] if given else []))
+    if len(values) != 1:
+        raise RunError(f"no single seed: SIGNOFF_SEED {given!r}, header {found}")
+    value = values.pop()
+    if not value.isdigit() or int(value) < 1:
+        raise RunError(f"the seed {value!r} is not a positive integer")
+    return int(value)
+
+
+def miss_columns(seed):
+    """Two columns for one-bit misses, one where KEY has a 1 and one where it has a 0.
+
+    Seeds 1 to 8 take different columns, from the far end of the array inwards.
+    """
+    if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
+        raise RunError(f"the seed must be a positive integer, not {seed!r}")
+    ones = [bit for bit in reversed(range(BITS)) if (KEY >> bit) & 1]
+    zeros = [bit for bit in reversed(range(BITS)) if not (KEY >> bit) & 1]
+    return ones[(seed - 1) % len(ones)], zeros[(seed - 1) % len(zeros)]
 
 
 def report(name, value):

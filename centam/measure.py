@@ -271,6 +271,41 @@ def search_time(t, clk, flags, edge_after, edge_before, vdd):
     return max(ends) - start
 
 
+def crossing_times(t, clk, signals, vdd, edge_after, edge_before):
+    """Delay from the one clk rising edge in the window to each signal's first half-supply crossing
+    on its own edge, before edge_before.
+
+    signals is a list of (name, wave, edge) with edge 'rise' or 'fall'.
+    """
+    vdd = _vdd(vdd)
+    edge_after = _number(edge_after, "edge_after")
+    edge_before = _number(edge_before, "edge_before")
+    edges = _in_window(crossings(t, clk, vdd / 2, "rise"), edge_after, edge_before)
+    if len(edges) != 1:
+        raise MeasureError(f"{len(edges)} clk rising edges between {edge_after} and {edge_before}, expected one")
+    start = float(edges[0])
+
+    try:
+        signals = list(signals)
+    except TypeError as error:
+        raise MeasureError("signals is not a list of (name, wave, edge)") from error
+    if not signals:
+        raise MeasureError("no signals to time")
+    delays = {}
+    for item in signals:
+        try:
+            name, wave, edge = item
+        except (TypeError, ValueError) as error:
+            raise MeasureError(f"{item!r} is not a (name, wave, edge) triple") from error
+        if name in delays:
+            raise MeasureError(f"{name} is given twice")
+        try:
+            delays[name] = first_crossing(t, wave, vdd / 2, edge, after=start, before=edge_before) - start
+        except MeasureError as error:
+            raise MeasureError(f"{name}: {error}") from None
+    return delays
+
+
 # sensing
 
 def trip_point(t, ml, sense, vdd, fall_window, rise_window):

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from centam.measure import (MeasureError, count_correct, crossings, first_crossing, flag_word,
+from centam.measure import (MeasureError, count_correct, crossing_times, crossings, first_crossing, flag_word,
                             last_crossing, logic_level, read_wrdata, search_time, sense_margins,
                             trim_steps, trip_point, value_at, mean_over)
 
@@ -198,6 +198,46 @@ def test_search_time_two_edges():
     clk = pwl((0, 0), (0.5, 0), (0.55, 1.2), (0.8, 1.2), (0.85, 0), (1.0, 0), (1.05, 1.2))
     with pytest.raises(MeasureError):
         search_time(T, clk, _search_flags(0), 0.4 * NS, 2.2 * NS, VDD)
+
+
+# crossing times
+
+CLK = pwl((0, 0), (1.0, 0), (1.05, 1.2), (2.0, 1.2), (2.05, 0))
+# high from 0.2 to 0.3 ns, then from 1.1 to 1.7 ns
+PULSE = pwl((0, 0), (0.2, 0), (0.25, 1.2), (0.3, 1.2), (0.35, 0), (1.1, 0), (1.3, 1.2), (1.6, 1.2), (1.8, 0))
+ML = pwl((0, 1.2), (1.2, 1.2), (1.6, 0))
+
+
+def test_crossing_times():
+    signals = [("sl", PULSE, "rise"), ("ml", ML, "fall"), ("se", PULSE, "fall")]
+    delays = crossing_times(T, CLK, signals, VDD, 0.5 * NS, 2.5 * NS)
+    assert list(delays) == ["sl", "ml", "se"]
+    # clk crosses 0.6 V at 1.025 ns
+    assert delays["sl"] == pytest.approx(175 * PS, abs=0.01 * PS)
+    assert delays["ml"] == pytest.approx(375 * PS, abs=0.01 * PS)
+    assert delays["se"] == pytest.approx(675 * PS, abs=0.01 * PS)
+
+
+def test_crossing_times_half_supply():
+    delays = crossing_times(T, CLK * 0.9, [("ml", ML * 0.9, "fall")], 1.08, 0.5 * NS, 2.5 * NS)
+    assert delays["ml"] == pytest.approx(375 * PS, abs=0.01 * PS)
+
+
+def test_crossing_times_garbled():
+    with pytest.raises(MeasureError):
+        crossing_times(T, CLK, [("ml", ML, "rise")], VDD, 0.5 * NS, 2.5 * NS)
+    with pytest.raises(MeasureError):
+        crossing_times(T, CLK, [("ml", ML, "fall")], VDD, 1.1 * NS, 2.5 * NS)
+    with pytest.raises(MeasureError):
+        crossing_times(T, CLK, [("ml", ML, "fall")], VDD, 0.5 * NS, 1.3 * NS)
+    with pytest.raises(MeasureError):
+        crossing_times(T, CLK, [("ml", ML, "fall"), ("ml", PULSE, "rise")], VDD, 0.5 * NS, 2.5 * NS)
+    with pytest.raises(MeasureError):
+        crossing_times(T, CLK, [("ml", ML)], VDD, 0.5 * NS, 2.5 * NS)
+    with pytest.raises(MeasureError):
+        crossing_times(T, CLK, [], VDD, 0.5 * NS, 2.5 * NS)
+    with pytest.raises(MeasureError):
+        crossing_times(T, CLK, [("ml", ML[:-1], "fall")], VDD, 0.5 * NS, 2.5 * NS)
 
 
 # trip point
