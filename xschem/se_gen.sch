@@ -28,7 +28,7 @@ C {lab_pin.sym} 1120 -230 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 1080 -200 0 0 {name=l14 lab=fired}
 C {lab_pin.sym} 1120 -170 0 1 {name=l15 lab=se_b}
 C {lab_pin.sym} 1120 -200 0 1 {name=l16 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -200 0 0 {name=MPGB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -200 0 0 {name=MPGB l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -230 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 1280 -200 0 0 {name=l18 lab=se_en}
 C {lab_pin.sym} 1320 -170 0 1 {name=l19 lab=se_b}
@@ -43,13 +43,13 @@ C {lab_pin.sym} 1720 -230 0 1 {name=l25 lab=gate}
 C {lab_pin.sym} 1680 -200 0 0 {name=l26 lab=se_en}
 C {lab_pin.sym} 1720 -170 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 1720 -200 0 1 {name=l28 lab=vss}
-T {se driver, P 6u / N 0.3u: 16 latch se pins and the wire, about 45 fF; only the rising edge is timed} 40 -70 0 0 0.15 0.15 {}
+T {se driver, P 6u / N 1u: 16 latch se pins and the wire, about 60 fF; the pull-down and the se_en PMOS of the NAND (0.8u) drop se well before precharge at ss} 40 -70 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 0 {name=MPO l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -30 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 80 0 0 0 {name=l30 lab=se_b}
 C {lab_pin.sym} 120 30 0 1 {name=l31 lab=se}
 C {lab_pin.sym} 120 0 0 1 {name=l32 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MNO l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MNO l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l33 lab=se}
 C {lab_pin.sym} 280 0 0 0 {name=l34 lab=se_b}
 C {lab_pin.sym} 320 30 0 1 {name=l35 lab=vss}
