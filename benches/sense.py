@@ -5,13 +5,15 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from centam.harness import (Cycle, Run, KEY, WORDS, PERIOD, bench, corner, flags, hits, log, miss_columns, report,
-                            sample_time, seed, simulate, trimmed_code)
+                            seed, simulate, trimmed_code)
 from centam import measure
 
 # Every word holds KEY. The all-match search comes first, so the one-bit misses right after it
 # see whatever the matchlines kept from a hit. The two miss columns come from the seed, one where
 # KEY has a 1 and one where it has a 0, so the miss searches use one compare stack each and five
 # samples cover ten columns.
+
+FLAGS_NS = 4.8
 
 
 def main():
@@ -23,14 +25,16 @@ def main():
     words = [KEY] * WORDS
     cycles = [Cycle("search", KEY)] + [Cycle("search", KEY ^ (1 << bit)) for bit in columns]
     saves = ["xdut.se"] + [f"xdut.ml[{i}]" for i in range(WORDS)] + [f"xdut.xsa[{i}].sense" for i in range(WORDS)]
-    run = Run(cycles=cycles, code=code, words=words, saves=saves)
+    # the run ends in the last search's high phase: its flags are valid well before the clock falls
+    stop_ns = (len(cycles) - 1) * PERIOD * 1e9 + FLAGS_NS
+    run = Run(cycles=cycles, code=code, words=words, saves=saves, stop_ns=stop_ns)
     result = simulate(run, here.folder / "sense")
     wave = result.wave
     time = wave["time"]
     mls = [wave[f"xdut.ml[{i}]"] for i in range(WORDS)]
     edges = run.edges()
 
-    observed = [flags(result, sample_time(run, k), here.vdd) for k in range(len(cycles))]
+    observed = [flags(result, edge + (FLAGS_NS - 0.2) * 1e-9, here.vdd) for edge in edges]
     expected = [hits(words, cycle.din) for cycle in cycles]
     for k, cycle in enumerate(cycles):
         if observed[k] != expected[k]:
