@@ -10,7 +10,7 @@ SystemVerilog trim controller finds once per die and drives to fuse pins.
 ```
                  din[15:0] search write addr[3:0]      trim[3:0]
                       |        |     |      |               |
-   clk ---+-----> input registers + control -------+   trim latch (open while clk low)
+   clk ---+-----> input latches + control ---------+   trim latch (open while clk low)
           |         |           |           |       |       |
           |    sl_driver    bl_driver   wl_decoder  |       |
           |    sl/slb[15:0] bl/blb[15:0] wl[15:0]   |       |
@@ -25,13 +25,24 @@ SystemVerilog trim controller finds once per die and drives to fuse pins.
                match[15:0]
 ```
 
-A clk rising edge registers the inputs and starts evaluate. For a search the control releases the
-matchline precharge, then enables the search-line drivers. Every word with a mismatching bit
+Every input passes a short delay into a latch that is open while clk is low, so the operation, key,
+address and code are settled when the clk rising edge closes the latches and starts evaluate. For a
+search the control releases the matchline precharge straight from the clock and enables the
+search-line drivers one stage behind it; no delay sized for the slowest corner sits in that path. Every word with a mismatching bit
 discharges its matchline through that bit's compare stack, and rml discharges through its one
 always-miss bit plus whatever trim capacitance the code switches in. se_gen fires se when rml has
 fallen, and each sense latch captures its matchline against its own input inverter's threshold. At
-the clk falling edge the search lines and se fall first, then the precharge turns on. Flags change
-only at se rising, so they hold through restore, writes, idle cycles and a stopped clock.
+the clk falling edge the search lines and se fall first, then, after a short restore delay, the
+precharge turns on and the input latches open. Flags change only at se rising, so they hold through
+restore, writes, idle cycles and a stopped clock. The inputs set after one edge are used in the
+evaluate that starts at the next, as with flip-flops.
+
+The 16 x 16 array and the replica row (cam_core) are drawn in Magic by one script and simulated
+from their capacitance-only extraction in every macro bench; the other blocks are schematics with
+estimated wire loads for the wiring outside the core. se_gen and the trim bank sit at the far end of
+the replica row, next to the always-miss cell, so rml needs no tap.
+
+![cam_core layout](doc/cam_core.png)
 
 ## Blocks
 
@@ -39,15 +50,15 @@ only at se rising, so they hold through restore, writes, idle cycles and a stopp
 |---|---|---|
 | cam_cell | xschem/cam_cell.sch | 6T storage and two NOR compare stacks, data device next to ml |
 | replica_cell | xschem/replica_cell.sch | cam_cell's devices with the compare data gates on one pin |
-| cam_core | xschem/cam_core.sch | 16 x 16 cam_cell and the replica row (8 cells on rml) |
-| sense_latch | xschem/sense_latch.sch | ml precharge, trip inverter, edge-triggered capture, flag buffer |
-| sl_driver | xschem/sl_driver.sch | input register bit, sl = q and sen, slb = not q and sen |
+| cam_core | xschem/cam_core.sch, layout/cam_core.tcl | 16 x 16 cam_cell and the replica row (8 cells on rml), drawn at 4.2 x 3.6 um a cell with matchlines on Metal5 |
+| sense_latch | xschem/sense_latch.sch | ml precharge, trip inverter, capture on se rising, flag buffer |
+| sl_driver | xschem/sl_driver.sch | input delay and latch bit, sl = q and sen, slb = not q and sen |
 | bl_driver | xschem/bl_driver.sch | write driver, bit lines held high outside a write |
 | wl_decoder | xschem/wl_decoder.sch | 4-to-16 decoder from kit cells, gated by wen |
 | trim_bank | xschem/trim_bank.sch | 15 unit cap_cmim on rml, groups of 1, 2, 4, 8, each with a PMOS that holds its bottom plate at vdd when selected |
-| se_gen | xschem/se_gen.sch | rml precharge, skewed detector, se driver gated by se_en |
-| control | xschem/control.sch | operation and address registers, phases, trim latch |
-| wire_loads | xschem/wire_loads.sch | estimated wire capacitance until the core is drawn |
+| se_gen | xschem/se_gen.sch | rml precharge, detector copied from the sense latch's input inverter, se driver gated by se_en |
+| control | xschem/control.sch | input delays and latches for the operation, address and trim, phase logic |
+| wire_loads | xschem/wire_loads.sch | estimated wire capacitance outside the drawn core (se, pre_b, sen, wen) |
 | centam | xschem/centam.sch | the macro top, every block by repeated instances |
 | trim_controller | rtl/trim_controller.sv | writes the trim pattern, steps the code, fuses pass + 3 |
 
@@ -92,17 +103,20 @@ Rows not met yet, and parts not built yet, are listed in signoff/pending with th
 
 The project needs the `signoff` command, which judges every figure against the locked limits in
 signoff/centam.limits.toml. Its last line is the verdict, and only a last line of SIGNOFF PASS is
-signed off. It also needs ngspice 45, xschem, Icarus Verilog, Yosys with read_slang and the IHP
-SG13G2 PDK under PDK_ROOT.
+signed off. It also needs ngspice 45, xschem, Magic, KLayout, Netgen, Icarus Verilog, Yosys with
+read_slang and the IHP SG13G2 PDK under PDK_ROOT.
 
 From a fresh clone:
 
 | command | what it does |
 |---|---|
 | `make demo` | writes and searches a pattern at typical and prints each search's flag word against the expected one with the count of correct flags of 512 (function bench), then times eight searches and prints each search time (search bench) |
-| `bash .ci/run` | installs what it uses, netlists every block, runs the Icarus and Python tests, and runs `signoff run signoff/centam.toml` whole |
+| `bash .ci/run` | installs what it uses, netlists every block, draws the core, runs the Icarus and Python tests, and runs `signoff run` whole on signoff/core.toml and signoff/centam.toml |
 | `make controller` | the trim controller's self-checking Icarus test |
 | `make netlist` | xschem netlists of every block into build/netlist |
+| `make layout` | draws the core with Magic into build/layout (cam_core.mag and .gds) |
+| `make core-pictures` | renders doc/cam_core.png and doc/cam_cell.png from the drawn core |
+| `make crossings` | each block's shortest bench at the crossings of supply, temperature and passives (crossings/), outside CI; results in doc/crossings.md |
 
 scipy is installed with the other Python packages, although the measurements use only numpy so far.
 
@@ -128,9 +142,11 @@ crossing, as the specification defines it, so its figure includes this capture t
 | folder | contents |
 |---|---|
 | xschem/ | block schematics and symbols |
+| layout/ | the Magic script that draws the core |
 | rtl/, tb/ | trim controller, its stub and testbench |
 | benches/ | the trim deck and the macro benches (Python commands that write ngspice decks) |
 | centam/ | measurement code, the macro harness and the controller replay |
 | tests/ | tests of the measurement and replay code; tests/cases holds their inputs |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| signoff/ | sign-off configurations (the macro, and the drawn core alone), the locked limits and the pending list |
+| crossings/ | configurations for the crossings run, outside CI |
 | doc/ | design review table and design notes |
