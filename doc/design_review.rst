@@ -123,3 +123,115 @@ on the same day, after the function bench's tolerance fix.
      - sense bench runs its one-bit-miss searches straight after an all-match search
      - sense bench, run A, 5 samples at each corner: worst se_slack 179.4 ps (ff), worst miss
        margin 351.0 mV (ff); at tt 325.2 ps and 426.0 mV
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed from its netlists, a clean-clone run of the whole sign-off and a probe
+of one search at tt and ss. The findings below were fixed in the order given, before and while the
+core was drawn. Run C is the set of single-bench runs made during the rework
+(`signoff sim signoff/centam.toml BENCH --corner X`, each named where it is used); run D is the
+clean-clone run of .ci/run after the rework, which runs `signoff run` on signoff/core.toml and
+signoff/centam.toml. Figures come from the macro with the extracted core where they say
+"extracted", and from the schematic otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 26 6 22 14 14
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Run so far
+   * - A fixed delay sits in the search path
+     - At ss, 1.10 ns of the 2.82 ns search passed before a search line moved: four buf_1 sized
+       to outlast the operation registers' clock-to-Q, then two gates to pre_b and two more to
+       sen. Only 6 % of margin was left before the layout added its wiring.
+     - high
+     - Inputs sit in latches that are open while clk is low. pre_b rises from an o21ai on the clk
+       pin itself, and sen and se_en come from the same gate's output one stage behind pre_b.
+       The delay chain now only delays the falling edge of pre_b and the reopening of the
+       latches, so the search lines and se are low before precharge turns on and before a new
+       key can reach the search lines.
+     - search bench at every corner, with the path's crossing times in its log
+     - @SEARCH@
+   * - The replica does not track the array over supply and temperature
+     - se slack after trim ran from 179 ps at ff to 815 ps at ss. The stacked-NMOS detector was
+       slow at 1.08 V and -40 C, and its rml-to-se step grew from 162 ps at tt to 399 ps at ss.
+     - high
+     - The detector is a copy of the sense latch's input inverter (P 1.2 um over N 0.3 um) and
+       drives a lighter NAND2 (N 0.8 um), so both trip at the same fraction of the supply.
+       The trim unit went from 2.46 um to 2.36 um square to keep the steps within 50 to 60 ps
+       (doc/notes/trim-step-after-detector.md).
+     - sense bench, 5 samples at every corner
+     - @SLACK@
+   * - The sense bench sees two columns and only logs wrong flags
+     - Every sample missed in columns 15 and 14, so 14 columns never met a miss, and a wrong
+       flag went only to the log. A sample with 70 ps of slack meets se_slack and can still read
+       a miss as a hit, because the latch needs time after the crossing to capture.
+     - medium
+     - Each sample takes its two miss columns from its seed, one where KEY has a 1 and one
+       where it has a 0 (seeds 1 to 5 give columns 15/14, 13/12, 10/11, 8/9 and 7/5). The bench
+       prints wrong_flags, and the row sense_wrong_flags of signoff/centam.toml holds it to zero.
+     - sense bench, 5 samples at every corner
+     - @WRONG@
+   * - Hold at the pins exceeds a flip-flop's clock-to-Q
+     - The din register in sl_driver closed on a buffered clock and two local inverters, so din
+       had to be held 90.1 ps after the clk pin at tt, 145.9 ps at ss and 65.9 ps at ff (pins
+       bench on the first cut, doc/notes/pins-hold.md). A controller with a short clock-to-Q
+       would write every trim word one bit off.
+     - high
+     - Every latch closes on ck, which rises one OR2 and one buf_8 after the clk pin. Each input
+       passes a delay before its latch (sg13g2_dlygate4sd3_1 in control, two 0.8 um inverters
+       in sl_driver), so the hold is negative at every corner and the delay goes into setup.
+       The pins bench prints the setup and hold of each input group, and the row pin_hold holds
+       hold_ps at zero or less at ss and ff.
+     - pins bench at ss and ff
+     - run C (schematic): hold_ps -259.1 ps at ss and -227.7 ps at ff, worst setup 360.1 ps
+       (ss) and 395.5 ps (ff), both on din; @PINS@
+   * - Generated netlists committed
+     - build/netlist/cam_cell.spice and replica_cell.spice and their logs were tracked though
+       build/ is ignored, and make rebuilt them only when a schematic was newer.
+     - low
+     - untracked; make builds every netlist from its schematic
+     - clean-clone CI
+     - run D builds them from the schematics
+   * - Verification cost
+     - The clean-clone CI took 63.5 minutes before extraction. The function bench, at 45 minutes
+       a corner at reltol 1e-4, was the critical path, and a short sweep spent a third of its
+       CPU parsing the netlist.
+     - medium
+     - The trim sweep runs every code in one ngspice process, changing the trim sources with
+       alter (doc/notes/trim-sweep-one-process.md). The macro transients use KLU, which gave the
+       same search and sense figures at tt. The function bench runs at reltol 1e-3 with a 0.1 ns
+       step limit, which ran through at ss where 1e-3 had aborted, with 512 correct flags and
+       no hold error at every corner (doc/notes/function-ss-timestep.md). The sense bench stops
+       in the last search's high phase.
+     - CPU time of every bench and the CI's wall time
+     - @COST@
+   * - One-bit miss slow on the drawn core (found while drawing)
+     - The first drawing put 15 to 20 fF of Metal3 wiring on each matchline, beside the row's
+       supply rails, and the core's own row miss_fall read 184.6 ps at tt against 150 ps.
+     - medium
+     - matchlines and rml on Metal5, the vdd rail moved away from them
+       (doc/notes/core-miss-fall.md)
+     - signoff/core.toml, row miss_fall at tt
+     - @CORE@
+   * - Code 0 passes once the core is extracted (found on the way)
+     - With the lighter drawn matchlines and an estimated 7 fF tap on rml, the sweeps at ff read
+       every flag low at code 0 in all five samples, so the trim would not act.
+     - high
+     - se_gen and the trim bank sit at the far end of the replica row, so rml needs no tap
+       (doc/notes/code0-after-extraction.md)
+     - every macro bench logs its sweep; the trim bench prints the passing code
+     - @CODE0@
+   * - Crossings would have missed blocks
+     - Running only the search bench and one sense sample at the crossings, on the schematic,
+       leaves the trim bank, the write path and the extracted core unrun there.
+     - medium
+     - each block's shortest bench at each crossing, with the extracted core, by `make
+       crossings` (crossings/macro.toml and crossings/core.toml)
+     - doc/crossings.md
+     - @CROSS@
