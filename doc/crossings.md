@@ -54,7 +54,7 @@ The trim span missed the 750 ps that crossings/macro.toml asks at every crossing
 ff_low_hot and 618.7 ps at ff_slow_passives. The specification sets the span and steps at typical,
 where the trim bench gives 826.1 ps (doc/notes/trim-step-after-detector.md). At a crossing the bench
 measures the replica at the crossing's own supply and temperature, not at the trim conditions, and a
-step scales with the unit's capacitance over the compare stack's current, so it shrinks at 1.32 V
-and 85 C. The code is never searched there. The trim still steps monotonically (at least 39.1 ps),
+step scales with the unit's capacitance over the compare stack's current, so it shrinks on the fast
+process at 85 C, and more at 1.32 V. The code is never searched there. The trim still steps monotonically (at least 39.1 ps),
 and code 0 failed at every crossing. The row stays in crossings/macro.toml and the case is listed in
 signoff/pending as crossings-trim-span.
