@@ -130,7 +130,8 @@ Review of the first cut
 The first cut was reviewed from its netlists, a clean-clone run of the whole sign-off and a probe
 of one search at tt and ss. The findings below were fixed in the order given, before and while the
 core was drawn. Run C is the set of single-bench runs made during the rework
-(`signoff sim signoff/centam.toml BENCH --corner X`, each named where it is used); run D is the
+(`signoff sim signoff/centam.toml BENCH --corner X`, each named where it is used) and of
+one-search probes of the macro at tt and ss; run D is the
 clean-clone run of .ci/run after the rework, which runs `signoff run` on signoff/core.toml and
 signoff/centam.toml. Figures come from the macro with the extracted core where they say
 "extracted", and from the schematic otherwise.
@@ -156,7 +157,10 @@ signoff/centam.toml. Figures come from the macro with the extracted core where t
        latches, so the search lines and se are low before precharge turns on and before a new
        key can reach the search lines.
      - search bench at every corner, with the path's crossing times in its log
-     - @SEARCH@
+     - run D (extracted core): 2.258 ns at ss, 1.303 ns at tt, 0.908 to 1.637 ns at the other
+       corners; sen rises 547 ps after the clk pin at ss (1104 ps in the first cut) and 347 ps
+       at tt (703 ps). The aim of 2.2 ns at ss was met on the schematic core (2.105 ns at code 4,
+       a probe of one search in run C) and is missed by 58 ps on the extracted core
    * - The replica does not track the array over supply and temperature
      - se slack after trim ran from 179 ps at ff to 815 ps at ss. The stacked-NMOS detector was
        slow at 1.08 V and -40 C, and its rml-to-se step grew from 162 ps at tt to 399 ps at ss.
@@ -166,7 +170,11 @@ signoff/centam.toml. Figures come from the macro with the extracted core where t
        The trim unit went from 2.46 um to 2.36 um square to keep the steps within 50 to 60 ps
        (doc/notes/trim-step-after-detector.md).
      - sense bench, 5 samples at every corner
-     - @SLACK@
+     - run D (extracted core): se slack 308.5 to 383.1 ps at tt, 680.9 to 768.4 ps at ss, 193.2
+       to 244.7 ps at ff. The spread over corners, 193 to 768 ps, is narrower than the first
+       cut's 179 to 815 ps but misses the 250 ps aim. The rest scales with the stack current: the
+       three guard steps and the latch's capture time are delays fixed at 1.2 V and 27 C, and
+       they roughly double at 1.08 V and -40 C
    * - The sense bench sees two columns and only logs wrong flags
      - Every sample missed in columns 15 and 14, so 14 columns never met a miss, and a wrong
        flag went only to the log. A sample with 70 ps of slack meets se_slack and can still read
@@ -176,7 +184,7 @@ signoff/centam.toml. Figures come from the macro with the extracted core where t
        where it has a 0 (seeds 1 to 5 give columns 15/14, 13/12, 10/11, 8/9 and 7/5). The bench
        prints wrong_flags, and the row sense_wrong_flags of signoff/centam.toml holds it to zero.
      - sense bench, 5 samples at every corner
-     - @WRONG@
+     - run D: 0 wrong flags in all 25 samples; the crossings runs (doc/crossings.md): 0 in all 8
    * - Hold at the pins exceeds a flip-flop's clock-to-Q
      - The din register in sl_driver closed on a buffered clock and two local inverters, so din
        had to be held 90.1 ps after the clk pin at tt, 145.9 ps at ss and 65.9 ps at ff (pins
@@ -190,7 +198,7 @@ signoff/centam.toml. Figures come from the macro with the extracted core where t
        hold_ps at zero or less at ss and ff.
      - pins bench at ss and ff
      - run C (schematic): hold_ps -259.1 ps at ss and -227.7 ps at ff, worst setup 360.1 ps
-       (ss) and 395.5 ps (ff), both on din; @PINS@
+       (ss) and 395.5 ps (ff), both on din; run D: -259.1 ps at ss and -227.7 ps at ff
    * - Generated netlists committed
      - build/netlist/cam_cell.spice and replica_cell.spice and their logs were tracked though
        build/ is ignored, and make rebuilt them only when a schematic was newer.
@@ -210,7 +218,9 @@ signoff/centam.toml. Figures come from the macro with the extracted core where t
        no hold error at every corner (doc/notes/function-ss-timestep.md). The sense bench stops
        in the last search's high phase.
      - CPU time of every bench and the CI's wall time
-     - @COST@
+     - run D: CI wall time 2549 s (42.5 minutes, against 63.5 before the core was drawn); CPU
+       a run on one core: function 1217 to 1389 s, search 484 to 606 s, sense 174 to 265 s a
+       sample, power 319 s, pins 305 to 395 s, trim 162 s, standby 63 s
    * - One-bit miss slow on the drawn core (found while drawing)
      - The first drawing put 15 to 20 fF of Metal3 wiring on each matchline, beside the row's
        supply rails, and the core's own row miss_fall read 184.6 ps at tt against 150 ps.
@@ -218,7 +228,7 @@ signoff/centam.toml. Figures come from the macro with the extracted core where t
      - matchlines and rml on Metal5, the vdd rail moved away from them
        (doc/notes/core-miss-fall.md)
      - signoff/core.toml, row miss_fall at tt
-     - @CORE@
+     - run D: 141.5 ps at tt, 236.7 ps at ss, 103.5 ps at ff; DRC clean, LVS matched
    * - Code 0 passes once the core is extracted (found on the way)
      - With the lighter drawn matchlines and an estimated 7 fF tap on rml, the sweeps at ff read
        every flag low at code 0 in all five samples, so the trim would not act.
@@ -226,7 +236,9 @@ signoff/centam.toml. Figures come from the macro with the extracted core where t
      - se_gen and the trim bank sit at the far end of the replica row, so rml needs no tap
        (doc/notes/code0-after-extraction.md)
      - every macro bench logs its sweep; the trim bench prints the passing code
-     - @CODE0@
+     - run D: code 0 failed and code 1 passed at tt, ss, ff and fs in the search and function
+       benches; code 0 passed at sf and in 3 of the 25 sense samples (one each at tt, ff and sf),
+       so the lead of se at code 0 over the slowest miss is less than one step at tt
    * - Crossings would have missed blocks
      - Running only the search bench and one sense sample at the crossings, on the schematic,
        leaves the trim bank, the write path and the extracted core unrun there.
@@ -234,4 +246,6 @@ signoff/centam.toml. Figures come from the macro with the extracted core where t
      - each block's shortest bench at each crossing, with the extracted core, by `make
        crossings` (crossings/macro.toml and crossings/core.toml)
      - doc/crossings.md
-     - @CROSS@
+     - doc/crossings.md: every block worked at every crossing, and every specification limit
+       held there; the trim span measured at the crossing's own supply and temperature missed
+       750 ps at two fast crossings (listed in signoff/pending)

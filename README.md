@@ -64,40 +64,63 @@ the replica row, next to the always-miss cell, so rml needs no tap.
 
 ## Results
 
-Each row names its bench and its run. The full table at every corner is written by `signoff run`
-to build/signoff/centam/spec/table.md.
+Each row names its bench and its run. Run D is the clean-clone run of .ci/run at commit d6e17dc on
+2026-12-23, which runs `signoff run` on signoff/centam.toml and signoff/core.toml; the full tables
+are in build/signoff/centam/spec/table.md and build/signoff/core/spec/table.md. Every macro bench in
+run D simulates the extracted core (capacitance only) with the other blocks as schematics and
+estimated wire loads outside the core; signoff prints such rows as "on the schematic" because not
+every block is drawn. The trim bench simulates its replica path from the schematic. No figure comes
+from the model, which is not built yet. Sense rows ran 5 mismatch samples at each corner.
 
-Run A is the whole sign-off, `signoff run signoff/centam.toml`, on 2026-12-22; run B is
-`signoff sim signoff/centam.toml function --corner ss` on the same day, after the function bench's
-tolerance fix (doc/notes/function-ss-timestep.md); in run A the function bench ran at reltol 1e-3,
-and it runs at 1e-4 since. Every figure comes from the schematic with
-estimated wire loads; none comes from an extracted layout or from the model, neither of which
-exists yet. Sense rows ran 5 mismatch samples at each corner.
-
-| row | bench | limit | worst figure | where | status | run |
+| row | bench | limit | worst figure | where | netlist | status |
 |---|---|---|---|---|---|---|
-| search_time | search | at most 3.0 ns | 2.825 ns (tt 1.632, ff 1.120, fs 1.279, sf 2.056) | ss | met | A |
-| search_time_typ (stretch) | search | at most 2.0 ns | 1.632 ns | tt | met | A |
-| function_typ | function | at least 512 flags | 512, no hold error | tt | met | A |
-| function | function | at least 512 flags | 512 at every corner, no hold error | tt, ff, fs, sf (A); ss (B) | met | A, B |
-| match_margin | sense | at least 250 mV | 413.3 mV | sf, sample 5 | met | A |
-| miss_margin | sense | at least 50 mV | 351.0 mV | ff, sample 5 | met | A |
-| se_slack | sense | at least 60 ps | 179.4 ps | ff, sample 5 | met | A |
-| trim_span | trim | at least 750 ps | 817.9 ps | tt | met | A |
-| trim_step_min | trim | at least 50 ps | 51.1 ps | tt | met | A |
-| trim_step_max | trim | at most 60 ps | 58.1 ps | tt | met | A |
-| power | power | at most 0.6 mW | 0.372 mW | tt | met | A |
-| standby_leakage (stretch) | standby | at most 2.0 uA | 2.612 uA | ff, 85 C | missed | A |
-| model_search_time | search | at most 15 % | none: no model yet | | pending | |
-| trim_code_agreement | cosim | at most 1 code | none: no cosim bench yet | | pending | |
-| controller_bench, controller_reset | controller | 0 | none as sign-off rows; `make controller` passes | | pending | |
-| flow_violations, flow_setup_slack, flow_hold_slack | flow | 0 / 0 ns | none: no flow script yet | | pending | |
+| search_time | search | at most 3.0 ns | 2.258 ns, 24.7 % margin (tt 1.303, ff 0.908, sf 1.637, fs 1.010) | ss | extracted core | met |
+| search_time_typ (stretch) | search | at most 2.0 ns | 1.303 ns | tt | extracted core | met |
+| function_typ | function | at least 512 flags | 512, no hold error | tt | extracted core | met |
+| function | function | at least 512 flags | 512 at every corner, no hold error | all | extracted core | met |
+| match_margin | sense | at least 250 mV | 433.2 mV | sf, sample 5 | extracted core | met |
+| miss_margin | sense | at least 50 mV | 487.1 mV | ff, sample 4 | extracted core | met |
+| se_slack | sense | at least 60 ps | 193.2 ps | ff, sample 4 | extracted core | met |
+| sense_wrong_flags (own) | sense | 0 flags | 0 in every sample | all | extracted core | met |
+| trim_span | trim | at least 750 ps | 837.7 ps | tt | schematic | met |
+| trim_step_min | trim | at least 50 ps | 53.2 ps | tt | schematic | met |
+| trim_step_max | trim | at most 60 ps | 58.0 ps | tt | schematic | met |
+| power | power | at most 0.6 mW | 0.394 mW | tt | extracted core | met |
+| standby_leakage (stretch) | standby | at most 2.0 uA | 2.870 uA | ff, 85 C | extracted core | missed |
+| pin_hold (own) | pins | at most 0 ps | -227.7 ps (ss -259.1) | ff | schematic | met |
+| core: miss_fall (own) | core_miss | at most 150 ps | 141.5 ps (ss 236.7, ff 103.5) | tt | extracted core alone | met |
+| core: DRC, LVS, extraction | signoff/core.toml | clean, matched | clean, matched | | drawn core | met |
+| model_search_time | search | at most 15 % | none: no model yet | | | pending |
+| trim_code_agreement | cosim | at most 1 code | none: no cosim bench yet | | | pending |
+| controller_bench, controller_reset | controller | 0 | none as sign-off rows; `make controller` passes | | | pending |
+| flow_violations, flow_setup_slack, flow_hold_slack | flow | 0 / 0 ns | none: no flow script yet | | | pending |
 
-The controller fused code pass + 3 on every macro run: passing code 2 and fused code 5 at tt, ss,
-ff and fs, passing code 1 and fused code 4 at sf (search and function benches, run A); the sense
-samples passed at code 1 to 3. Code 0 failed in every run.
+Both planted faults were caught in run D: trim_switch_off (one trim unit's switch gate tied off)
+fails trim_step_min at tt, and core_drain_open (one cell's compare drains left off its matchline)
+fails the core's LVS.
 
-Rows not met yet, and parts not built yet, are listed in signoff/pending with their figures.
+The search path at the trimmed code in run D, crossing times at half supply after the clk pin (one
+traced search, word 0 missing in column 0):
+
+| node | tt | ss | ff |
+|---|---|---|---|
+| ck (latch clock) | 170 ps | 266 ps | 122 ps |
+| pre_b | 218 ps | 334 ps | 168 ps |
+| sen | 347 ps | 547 ps | 257 ps |
+| sl[0] | 479 ps | 754 ps | 354 ps |
+| ml[0] | 690 ps | 1086 ps | 530 ps |
+| rml | 843 ps | 1385 ps | 614 ps |
+| se | 1048 ps | 1831 ps | 736 ps |
+| match[0] | 1243 ps | 2150 ps | 874 ps |
+
+The controller passed at code 1 and fused code 4 in the search and function benches at tt, ss, ff
+and fs, and passed at code 0 (fused 3) at sf; 22 of the 25 sense samples passed at code 1 and three
+(one each at tt, ff and sf) at code 0. Code 0 failed in the trim bench at tt. se slack after trim
+runs from 193.2 ps at ff to 768.4 ps at ss, against 179 to 815 ps in the first cut.
+
+The crossings of supply, temperature and passives are in doc/crossings.md; they are run by `make
+crossings`, outside CI. Rows not met yet, and parts not built yet, are listed in signoff/pending
+with their figures.
 
 ## Using it
 
@@ -128,13 +151,13 @@ code up from 0. The first code whose sixteen flags are all low passes, and the c
 fuse_code = pass + 3 and done, or fail when no code passes or the pass is above 12. Every macro
 bench finds its code the same way: it runs one short search of KEY per code on the transistors, from
 code 0 to the first pass, at 1.2 V and 27 C on the corner's process, and replays the flag words to
-the controller RTL in Icarus through a stub with the macro's register and trim-latch timing. The code
+the controller RTL in Icarus through a stub with the macro's input-latch and trim-latch timing. The code
 that the controller fuses is the one the bench then uses at the corner's own supply and temperature.
 
 A code passes when the flags read the miss, not when se merely follows the miss's crossing of the
-latch's trip point: the latch still needs time to capture. In the trim bench at tt (run A) se came
-82.9 ps after word 0's one-bit miss crossed its trip point at code 0 and the flag still read a hit,
-and code 2 (about 110 ps later) was the first to read the miss. The se_slack row counts from the
+latch's trip point: the latch still needs time to capture. In the trim bench at tt (run D) se came
+134.6 ps after word 0's one-bit miss crossed its trip point at code 0 and the flag still read a hit,
+and code 1 was the first to read the miss. The se_slack row counts from the
 crossing, as the specification defines it, so its figure includes this capture time.
 
 ## Layout of the repository
