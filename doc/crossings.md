@@ -7,7 +7,9 @@ These runs are outside CI. They were made on 2026-12-23 by `make crossings` (cro
 crossings/macro.toml) at commit 6653105, with the sense rows at ss_high_cold, ss_fast_passives and
 ff_slow_passives run afterwards by
 `signoff sim crossings/macro.toml sense --corner CORNER --samples 2` at commit 2f60eb4, which only
-added those corners to the sense rows. Every figure below comes from those runs.
+added those corners to the sense rows. Every figure below comes from those runs. After them the
+trim unit grew from 2.36 um to 2.42 um square (doc/notes/trim-step-after-detector.md), so the trim
+steps and span below belong to the smaller unit; the crossings have not been run again since.
 
 | crossing | process | supply | temperature | resistors and capacitors |
 |---|---|---|---|---|
