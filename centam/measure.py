@@ -249,16 +249,22 @@ def flag_word(t, flags, when, vdd):
     return word
 
 
-def search_time(t, clk, flags, edge_after, edge_before, vdd):
-    """From the clk rising edge in the window to the last flag crossing before edge_before."""
-    vdd = _vdd(vdd)
-    flags = _sixteen(flags, "flags")
+def _one_clk_edge(t, clk, vdd, edge_after, edge_before):
+    """The time of the one clk rising edge between edge_after and edge_before."""
     edge_after = _number(edge_after, "edge_after")
     edge_before = _number(edge_before, "edge_before")
     edges = _in_window(crossings(t, clk, vdd / 2, "rise"), edge_after, edge_before)
     if len(edges) != 1:
         raise MeasureError(f"{len(edges)} clk rising edges between {edge_after} and {edge_before}, expected one")
-    start = float(edges[0])
+    return float(edges[0])
+
+
+def search_time(t, clk, flags, edge_after, edge_before, vdd):
+    """From the clk rising edge in the window to the last flag crossing before edge_before."""
+    vdd = _vdd(vdd)
+    flags = _sixteen(flags, "flags")
+    edge_before = _number(edge_before, "edge_before")
+    start = _one_clk_edge(t, clk, vdd, edge_after, edge_before)
 
     ends = []
     for flag in flags:
@@ -278,12 +284,8 @@ def crossing_times(t, clk, signals, vdd, edge_after, edge_before):
     signals is a list of (name, wave, edge) with edge 'rise' or 'fall'.
     """
     vdd = _vdd(vdd)
-    edge_after = _number(edge_after, "edge_after")
     edge_before = _number(edge_before, "edge_before")
-    edges = _in_window(crossings(t, clk, vdd / 2, "rise"), edge_after, edge_before)
-    if len(edges) != 1:
-        raise MeasureError(f"{len(edges)} clk rising edges between {edge_after} and {edge_before}, expected one")
-    start = float(edges[0])
+    start = _one_clk_edge(t, clk, vdd, edge_after, edge_before)
 
     try:
         signals = list(signals)
