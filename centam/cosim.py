@@ -13,8 +13,8 @@ ROOT = Path(__file__).resolve().parents[1]
 SOURCES = (ROOT / "rtl" / "trim_controller.sv", ROOT / "tb" / "cosim_controller.sv")
 TIMEOUT_S = 120
 
-# The controller sees start at edge 2, writes at edges 3 to 18 and searches from edge 19. A pass at
-# code c is read at edge 21 + c, so 40 edges cover every code and the run stops at done.
+# The controller sees start at edge 2, clears at edge 3, writes at edges 4 to 19 and searches from edge
+# 20. A pass at code c is read at edge 22 + c, so 40 edges cover every code and the run stops at done.
 EDGES = 40
 START_EDGE = 2
 
@@ -28,6 +28,9 @@ BRIDGE_DELAY = "10p"
 OUTPUTS = (["search", "write"] + [f"din[{i}]" for i in reversed(range(BITS))]
            + [f"addr[{i}]" for i in reversed(range(4))] + [f"trim[{i}]" for i in reversed(range(4))])
 RESULTS = [f"fuse_code[{i}]" for i in reversed(range(4))] + ["done", "fail", "finished"]
+# macro pins held low while the controller runs, and the outputs loaded like the flags
+TIED_LOW = [f"mask[{i}]" for i in reversed(range(BITS - 1))] + ["sleep"]
+LOADED = ["hit"] + [f"hit_addr[{i}]" for i in reversed(range(4))] + ["multi"]
 # the node where the macro holds each pin's value through evaluate
 LATCHED = {"search": "xdut.xctl.sq", "write": "xdut.xctl.wq"}
 LATCHED.update({f"din[{i}]": f"xdut.q[{i}]" for i in range(BITS)})
@@ -113,9 +116,17 @@ def deck_text(header, netlist, supply_value, image):
     # macro pins through kit buffers
     for name in OUTPUTS:
         lines.append(f"Xb{_analog(name)[2:]} {name} {_analog(name)} vbench 0 sg13g2_buf_1")
+    lines.append("Vlow n_low 0 0")
+    for name in TIED_LOW:
+        lines.append(f"Xb{_analog(name)[2:]} {name} n_low vbench 0 sg13g2_buf_1")
+
+    # output loads
     for i in range(WORDS):
         lines.append(f"Xload{i} flag_out{i} match_{i} vbench 0 sg13g2_buf_2")
         lines.append(f"Cload{i} match_{i} 0 20f")
+    for name in LOADED:
+        lines.append(f"Xload{_analog(name)[2:]} {_analog(name)}_out {name} vbench 0 sg13g2_buf_2")
+        lines.append(f"Cload{_analog(name)[2:]} {name} 0 20f")
     lines.append("Xdut " + " ".join(macro_ports("match_{}")) + " centam")
 
     saves = ["clk"] + [_analog(name) for name in RESULTS] + OUTPUTS + [LATCHED[name] for name in OUTPUTS]

@@ -20,7 +20,6 @@ PERIOD = 10e-9
 FIRST_EDGE = 2e-9
 EDGE = 50e-12
 INPUT_DELAY = 1e-9
-MAX_PASS = 12
 SWEEP_NS = 4.8     # one search, read just before the clock falls
 SOLVER = "klu"
 
@@ -130,8 +129,10 @@ def level(bit):
 def macro_ports(flag="match[{}]"):
     """The macro's nets in its port order; flag names the net of each match output."""
     return (["clk", "search", "write"] + [f"din[{i}]" for i in reversed(range(BITS))]
-            + [f"addr[{i}]" for i in reversed(range(4))] + [f"trim[{i}]" for i in reversed(range(4))]
-            + [flag.format(i) for i in reversed(range(WORDS))] + ["vdd", "0"])
+            + [f"mask[{i}]" for i in reversed(range(BITS - 1))]
+            + [f"addr[{i}]" for i in reversed(range(4))] + [f"trim[{i}]" for i in reversed(range(4))] + ["sleep"]
+            + [flag.format(i) for i in reversed(range(WORDS))]
+            + ["hit"] + [f"hit_addr[{i}]" for i in reversed(range(4))] + ["multi", "vdd", "0"])
 
 
 def _circuit(run, header, netlist, title, trim_dc=False):

@@ -25,30 +25,39 @@ class ModelSearch:
     match_margin_v: float
 
 
-def bench_text(parameters, words, keys, code):
-    """An Icarus top that writes words at addresses 0 to 15 and then searches each key at code.
+def bench_text(parameters, words, keys, code, masks=None):
+    """An Icarus top that clears the valid bits, writes words at addresses 0 to 15 and then searches each
+    key at code, with its mask (0 unless given).
 
     Inputs change 1 ns after each clk rising edge and are taken at the next, as in the transistor
     benches, and each search's results are read 1 ns before the edge after it.
     """
     if len(words) != WORDS:
         raise RunError(f"{len(words)} words, expected {WORDS}")
+    masks = [0] * len(keys) if masks is None else list(masks)
+    if len(masks) != len(keys):
+        raise RunError(f"{len(masks)} masks for {len(keys)} keys")
+    for mask in masks:
+        if isinstance(mask, bool) or not isinstance(mask, int) or not 0 <= mask <= 0x7FFF:
+            raise RunError(f"mask {mask!r} is not a 15-bit word")
     lines = ["`timescale 1ns / 1ps", "module model_bench;",
-             "    logic clk = 0, search = 0, write = 0;",
-             "    logic [15:0] din = 0;", "    logic [3:0] addr = 0;",
+             "    logic clk = 0, search = 0, write = 0, sleep = 0;",
+             "    logic [15:0] din = 0;", "    logic [14:0] mask = 0;", "    logic [3:0] addr = 0;",
              f"    logic [3:0] trim = 4'd{code};",
-             "    wire [15:0] match;",
+             "    wire [15:0] match;", "    wire hit, multi;", "    wire [3:0] hit_addr;",
              f"    centam_model #({parameters.overrides()}) model (",
-             "        .clk, .search, .write, .din, .addr, .trim, .match);",
+             "        .clk, .search, .write, .din, .mask, .addr, .trim, .sleep, .match, .hit, .hit_addr, .multi);",
              "    always #5 clk = ~clk;",
              "    initial begin",
-             "        #1;"]
+             "        #1;",
+             "        search = 1; write = 1;",
+             "        @(posedge clk); #1;"]
     for address, word in enumerate(words):
         lines += [f"        write = 1; search = 0; addr = 4'd{address}; din = 16'h{word:04x};",
                   "        @(posedge clk); #1;"]
     lines.append("        write = 0;")
-    for index, key in enumerate(keys):
-        lines += [f"        search = 1; din = 16'h{key:04x};",
+    for index, (key, mask) in enumerate(zip(keys, masks)):
+        lines += [f"        search = 1; din = 16'h{key:04x}; mask = 15'h{mask:04x};",
                   "        @(posedge clk); #1;",
                   "        search = 0;",
                   "        #7;",
@@ -76,12 +85,12 @@ def parse(text, count):
     return [found[index] for index in range(count)]
 
 
-def run_searches(parameters, words, keys, code, folder):
+def run_searches(parameters, words, keys, code, folder, masks=None):
     """Writes words into the model and searches each key at code; returns one ModelSearch a key."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     bench = folder / "model_bench.sv"
-    bench.write_text(bench_text(parameters, words, keys, code))
+    bench.write_text(bench_text(parameters, words, keys, code, masks))
     output = _icarus(folder, "model_bench", [MODEL, bench], "model_bench")
     searches = parse(output, len(keys))
     for index, item in enumerate(searches):
@@ -114,13 +123,14 @@ def trim_bench_text(parameters):
     return "\n".join([
         "`timescale 1ns / 1ps", "module model_trim;",
         "    logic clk = 0, rst_n = 0, start = 0;",
-        "    wire search, write, done, fail;",
-        "    wire [15:0] din, match;", "    wire [3:0] addr, trim, fuse_code;",
+        "    wire search, write, done, fail, hit, multi;",
+        "    wire [15:0] din, match;", "    wire [3:0] addr, trim, fuse_code, hit_addr;",
+        "    logic [14:0] mask = 0;", "    logic sleep = 0;",
         "    integer cycles = 0;",
         "    trim_controller controller (.clk, .rst_n, .start, .match, .search, .write, .din, .addr, .trim,",
         "                                .fuse_code, .done, .fail);",
         f"    centam_model #({parameters.overrides()}) model (",
-        "        .clk, .search, .write, .din, .addr, .trim, .match);",
+        "        .clk, .search, .write, .din, .mask, .addr, .trim, .sleep, .match, .hit, .hit_addr, .multi);",
         "    always #5 clk = ~clk;",
         "    initial begin",
         "        repeat (2) @(negedge clk);",

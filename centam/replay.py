@@ -14,13 +14,35 @@ CODES = 16
 TIMEOUT_S = 120
 
 RESULT = re.compile(
-    r"^replay done=(\S+) fail=(\S+) fuse_code=(\S+) stub_errors=(\S+) searches=(\S+) cycles=(\S+)$",
+    r"^replay done=(\S+) fail=(\S+) fuse_code=(\S+) stub_errors=(\S+) clears=(\S+) searches=(\S+) cycles=(\S+)$",
     re.MULTILINE,
 )
 
 
 class ReplayError(Exception):
     """The controller could not be run, or its result cannot be trusted."""
+
+
+LIMITS = re.compile(r"^package trim_limits;\s*$(.*?)^endpackage", re.MULTILINE | re.DOTALL)
+MAX_PASS = re.compile(r"^\s*localparam int MAX_PASS = (\S+?);", re.MULTILINE)
+
+
+def max_pass(text=None):
+    """The highest passing code that the controller fuses, from its package in the RTL."""
+    if text is None:
+        try:
+            text = (ROOT / SOURCES[0]).read_text()
+        except OSError as error:
+            raise ReplayError(f"cannot read {SOURCES[0]}: {error.strerror}") from None
+    packages = LIMITS.findall(text)
+    if len(packages) != 1:
+        raise ReplayError(f"expected one package trim_limits in the controller, found {len(packages)}")
+    values = MAX_PASS.findall(packages[0])
+    if len(values) != 1:
+        raise ReplayError(f"expected one MAX_PASS in package trim_limits, found {len(values)}")
+    if not re.fullmatch(r"[0-9]+", values[0]) or not 0 <= int(values[0]) < CODES:
+        raise ReplayError(f"MAX_PASS is not a code from 0 to {CODES - 1}: {values[0]!r}")
+    return int(values[0])
 
 
 @dataclasses.dataclass(frozen=True)
@@ -99,10 +121,12 @@ def replay(flags, workdir):
     results = RESULT.findall(output)
     if len(results) != 1:
         raise ReplayError(f"expected one result line from the replay, found {len(results)}\n{text}")
-    done, fail, fuse_code, stub_errors, _, _ = results[0]
+    done, fail, fuse_code, stub_errors, clears, _, _ = results[0]
 
     if stub_errors != "0":
         raise ReplayError(f"the stub counted {stub_errors} errors in the controller's pin sequence\n{text}")
+    if clears != "1":
+        raise ReplayError(f"the controller cleared the macro {clears} times, not once\n{text}")
     if done != "1":
         raise ReplayError(f"the controller never set done (done={done})\n{text}")
     if fail not in ("0", "1") or not fuse_code.isdigit():

@@ -1,16 +1,21 @@
-// After start the trim controller writes sixteen words that each differ from
-// KEY in one bit, then searches KEY once a cycle while stepping the replica trim
-// code up from 0. Flags of the search launched with code c are read two edges
-// later, so that code is carried in sensed_code to pair with them. The first
-// code with all flags low plus GUARD is fused, and fail is raised when no code
-// passes or the pass is above MAX_PASS.
+// After start the trim controller clears the macro's valid bits, writes sixteen
+// words that each differ from KEY in one bit, then searches KEY once a cycle
+// while stepping the replica trim code up from 0. Flags of the search launched
+// with code c are read two edges later, so that code is carried in sensed_code
+// to pair with them. The first code with all flags low plus GUARD is fused, and
+// fail is raised when no code passes or the pass is above MAX_PASS.
 
 `timescale 1ns / 1ps
+
+// Highest passing code that is fused. The benches and the replay read it here.
+package trim_limits;
+    localparam int MAX_PASS = 2;
+endpackage
 
 module trim_controller #(
     parameter logic [15:0] KEY      = 16'hA5C3,
     parameter int          GUARD    = 3,
-    parameter int          MAX_PASS = 12
+    parameter int          MAX_PASS = trim_limits::MAX_PASS
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -26,7 +31,7 @@ module trim_controller #(
     output logic        fail
 );
 
-    typedef enum logic [1:0] {IDLE, WRITE, SEARCH, FINISHED} state_t;
+    typedef enum logic [2:0] {IDLE, CLEAR, WRITE, SEARCH, FINISHED} state_t;
 
     state_t     state;
     logic       sensed_valid;
@@ -47,13 +52,20 @@ module trim_controller #(
             sensed_code  <= 4'd0;
         end else begin
             case (state)
+                // search and write together clear every valid bit
                 IDLE: begin
                     if (start) begin
-                        write <= 1'b1;
-                        addr  <= 4'd0;
-                        din   <= KEY ^ 16'h0001;
-                        state <= WRITE;
+                        search <= 1'b1;
+                        write  <= 1'b1;
+                        state  <= CLEAR;
                     end
+                end
+
+                CLEAR: begin
+                    search <= 1'b0;
+                    addr   <= 4'd0;
+                    din    <= KEY ^ 16'h0001;
+                    state  <= WRITE;
                 end
 
                 // sixteen writes, word i at address i

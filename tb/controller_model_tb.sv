@@ -3,7 +3,8 @@
 `timescale 1ns / 1ps
 
 // One controller and one model with its own parameter set. PASS is the first
-// passing code the set was chosen for (16 for none).
+// passing code the set was chosen for (16 for none). The macro's mask pins are
+// tied low and sleep is held low while the controller runs.
 module trim_case #(
     parameter int  PASS        = 0,
     parameter real VDD         = 1.2,
@@ -24,6 +25,7 @@ module trim_case #(
 );
 
     localparam logic [15:0] KEY = 16'hA5C3;
+    localparam int MAX_PASS = trim_limits::MAX_PASS;
     localparam int CYCLE_LIMIT = 80;
 
     logic        rst_n = 1'b1;
@@ -37,6 +39,16 @@ module trim_case #(
     wire  [3:0]  fuse_code;
     wire         done;
     wire         fail;
+    wire         hit;
+    wire  [3:0]  hit_addr;
+    wire         multi;
+    logic [14:0] mask = 15'h0000;
+    logic        sleep = 1'b0;
+
+    // operations the model took, counted from each start
+    integer clears = 0;
+    integer writes = 0;
+    integer early_writes = 0;
 
     trim_controller controller (
         .clk, .rst_n, .start, .match, .search, .write, .din, .addr, .trim,
@@ -48,8 +60,19 @@ module trim_case #(
         .T_CAPTURE(T_CAPTURE), .T_FLAG_FALL(T_FLAG_FALL), .T_FLAG_RISE(T_FLAG_RISE),
         .I_MISS(I_MISS), .C_ML(C_ML), .V_TRIP(V_TRIP), .V_DROOP(V_DROOP)
     ) model (
-        .clk, .search, .write, .din, .addr, .trim, .match
+        .clk, .search, .write, .din, .mask, .addr, .trim, .sleep, .match, .hit, .hit_addr, .multi
     );
+
+    // The latches hold what the edge closed on while clk is high.
+    always @(posedge clk) begin
+        if (model.search_in === 1'b1 && model.write_in === 1'b1) begin
+            clears++;
+        end else if (model.write_in === 1'b1 && model.search_in === 1'b0) begin
+            writes++;
+            if (clears == 0)
+                early_writes++;
+        end
+    end
 
     // First code at which a one-bit miss is captured, from the model equations
     // rather than from the model, 16 when no code passes.
@@ -74,6 +97,28 @@ module trim_case #(
         return $isunknown(outputs);
     endfunction
 
+    // flags and encoder outputs, and whether the encoder agrees with the flags
+    function automatic logic unknown_flags();
+        logic [21:0] flags;
+
+        flags = {match, hit, hit_addr, multi};
+        return $isunknown(flags);
+    endfunction
+
+    function automatic logic encoder_wrong();
+        logic [15:0] flags;
+        logic [3:0]  lowest;
+        int          count;
+
+        flags  = match;
+        count  = $countones(flags);
+        lowest = 4'd0;
+        for (int word = 15; word >= 0; word--)
+            if (flags[word])
+                lowest = 4'(word);
+        return hit !== (count > 0) || multi !== (count > 1) || hit_addr !== lowest;
+    endfunction
+
     function automatic logic idle_outputs();
         return search === 1'b0 && write === 1'b0 && addr === 4'd0 && din === 16'h0000
             && trim === 4'd0 && fuse_code === 4'd0 && done === 1'b0 && fail === 1'b0;
@@ -86,6 +131,9 @@ module trim_case #(
         rst_n = 1'b1;
         repeat (2) @(negedge clk);
         start = 1'b1;
+        clears = 0;
+        writes = 0;
+        early_writes = 0;
         @(negedge clk);
         start = 1'b0;
     endtask
@@ -100,19 +148,23 @@ module trim_case #(
         int          searches_at_done;
         logic [3:0]  held_code;
         logic        held_fail;
+        int          unknown_after_clear;
 
         bad = 1'b0;
+        unknown_after_clear = 0;
         pass = first_pass();
-        expect_fail = pass > 12;
+        expect_fail = pass > MAX_PASS;
         expect_code = expect_fail ? 4'd0 : 4'(pass + 3);
         if (pass != PASS) begin
             $display("case %0s: the parameter set passes at %0d, not %0d", name, pass, PASS);
             bad = 1'b1;
         end
 
-        // unwritten words read x, so every word must be written to pass
+        // Power-up state: unwritten words and valid bits read x, so every
+        // word must be cleared and written to pass.
         for (int word = 0; word < 16; word++)
             model.words[word] = 16'hxxxx;
+        model.valid = 16'hxxxx;
 
         reset_and_start();
 
@@ -134,22 +186,40 @@ module trim_case #(
             rst_n = 1'b1;
             @(negedge clk);
             start = 1'b1;
+            clears = 0;
+            writes = 0;
+            early_writes = 0;
             @(negedge clk);
             start = 1'b0;
         end
 
-        // run to done
+        // run to done. Flags are sampled half a cycle after each edge, so once
+        // a clear has been taken they must be known and encoded.
         cycles = 0;
         while (done !== 1'b1 && cycles < CYCLE_LIMIT) begin
             if (unknown_outputs())
                 bad = 1'b1;
             @(negedge clk);
+            if (clears > 0 && (unknown_flags() || encoder_wrong()))
+                unknown_after_clear++;
             cycles++;
         end
         $display("case %0s: pass at %0d, done=%b fail=%b fuse_code=%0d after %0d cycles (expected fail=%b fuse_code=%0d)",
                  name, pass, done, fail, fuse_code, cycles, expect_fail, expect_code);
         if (done !== 1'b1 || fail !== expect_fail || fuse_code !== expect_code || unknown_outputs())
             bad = 1'b1;
+
+        // one clear ahead of the sixteen writes
+        if (clears != 1 || writes != 16 || early_writes != 0) begin
+            $display("case %0s: %0d clears and %0d writes, %0d writes before the clear",
+                     name, clears, writes, early_writes);
+            bad = 1'b1;
+        end
+        if (unknown_after_clear != 0) begin
+            $display("case %0s: flags unknown or wrongly encoded at %0d samples after the clear",
+                     name, unknown_after_clear);
+            bad = 1'b1;
+        end
 
         // the sixteen one-bit misses
         for (int word = 0; word < 16; word++)
@@ -189,6 +259,17 @@ endmodule
 module controller_model_tb;
 
     localparam logic [15:0] KEY = 16'hA5C3;
+    localparam int MAX_PASS = trim_limits::MAX_PASS;
+    localparam int MIDDLE = MAX_PASS / 2;
+
+    // The one-bit miss current that puts the first pass at code pass, with se
+    // half a step clear of the capture limit on either side.
+    function automatic real miss_current(input int pass, input real t_rep0, input real t_step, input real t_se,
+                                         input real t_capture, input real swing, input real c_ml);
+        return swing * c_ml / (t_rep0 + t_se - t_capture + (pass - 0.5) * t_step);
+    endfunction
+
+    localparam real MIDDLE_I_MISS = miss_current(MIDDLE, 0.15, 0.055, 0.2, 0.15, 0.6, 21.0);
 
     logic clk = 1'b0;
     int   failures = 0;
@@ -197,44 +278,58 @@ module controller_model_tb;
     always #5 clk = ~clk;
 
     // parameter sets, one a first passing code
-    trim_case #(.PASS(0), .T_REP0(0.18), .I_MISS(60.0)) pass_at_0 (.clk);
-    trim_case #(.PASS(6), .T_REP0(0.15), .I_MISS(25.0)) pass_at_6 (.clk);
-    trim_case #(.PASS(12), .T_REP0(0.1), .T_STEP(0.05), .I_MISS(16.5), .C_ML(20.0)) pass_at_12 (.clk);
-    trim_case #(.PASS(13), .T_REP0(0.12), .T_SE(0.22), .T_CAPTURE(0.14), .T_STEP(0.06),
-                .V_TRIP(0.55), .C_ML(22.0), .I_MISS(15.0)) pass_at_13 (.clk);
+    trim_case #(.PASS(0), .T_REP0(0.18), .I_MISS(miss_current(0, 0.18, 0.055, 0.2, 0.15, 0.6, 21.0))) pass_at_0 (.clk);
+    trim_case #(.PASS(MIDDLE), .T_REP0(0.15), .I_MISS(MIDDLE_I_MISS)) pass_in_middle (.clk);
+    trim_case #(.PASS(MAX_PASS), .T_REP0(0.1), .T_STEP(0.05), .C_ML(20.0),
+                .I_MISS(miss_current(MAX_PASS, 0.1, 0.05, 0.2, 0.15, 0.6, 20.0))) pass_at_max (.clk);
+    trim_case #(.PASS(MAX_PASS + 1), .T_REP0(0.12), .T_SE(0.22), .T_CAPTURE(0.14), .T_STEP(0.06),
+                .V_TRIP(0.55), .C_ML(22.0),
+                .I_MISS(miss_current(MAX_PASS + 1, 0.12, 0.06, 0.22, 0.14, 0.65, 22.0))) pass_above_max (.clk);
     trim_case #(.PASS(16), .VDD(1.08), .I_MISS(8.0)) no_pass (.clk);
 
-    // model driven directly, with the parameters of pass_at_6
+    // model driven directly, with the parameters of pass_in_middle
     logic        search = 1'b0;
     logic        write = 1'b0;
     logic [15:0] din = 16'h0000;
+    logic [14:0] mask = 15'h0000;
     logic [3:0]  addr = 4'd0;
     logic [3:0]  trim = 4'd0;
+    logic        sleep = 1'b0;
     wire  [15:0] match;
+    wire         hit;
+    wire  [3:0]  hit_addr;
+    wire         multi;
 
     centam_model #(
         .VDD(1.2), .T_CQ(0.35), .T_SL(0.13), .T_REP0(0.15), .T_STEP(0.055), .T_SE(0.2),
-        .T_CAPTURE(0.15), .T_FLAG_FALL(0.2), .T_FLAG_RISE(0.2), .I_MISS(25.0), .C_ML(21.0),
+        .T_CAPTURE(0.15), .T_FLAG_FALL(0.2), .T_FLAG_RISE(0.2), .I_MISS(MIDDLE_I_MISS), .C_ML(21.0),
         .V_TRIP(0.6), .V_DROOP(0.05)
     ) direct (
-        .clk, .search, .write, .din, .addr, .trim, .match
+        .clk, .search, .write, .din, .mask, .addr, .trim, .sleep, .match, .hit, .hit_addr, .multi
     );
 
-    // Searches KEY at codes 6, 5 and 6 on successive edges, then once with
-    // search and write both high. Each code is set in the low phase and the
-    // pin moves to 0 at every edge, so the model must use the code that the
-    // pin held when the edge closed the trim latch.
+    // After a clear and the sixteen writes, searches KEY at codes MIDDLE,
+    // MIDDLE - 1 (MIDDLE + 1 when MIDDLE is 0) and MIDDLE on successive edges,
+    // then clears again. Each code is set in the low phase and the pin moves to
+    // 0 at every edge, so the model must use the code that the pin held when
+    // the edge closed the trim latch.
     task automatic code_change(output logic bad);
         logic [3:0]  code;
+        logic [3:0]  other;
         logic [15:0] flags;
         int          searches;
 
         bad = 1'b0;
+        other = MIDDLE == 0 ? 4'd1 : 4'(MIDDLE - 1);
+        @(negedge clk);
+        search = 1'b1;
+        write  = 1'b1;
         for (int word = 0; word < 16; word++) begin
             @(negedge clk);
-            write = 1'b1;
-            addr  = 4'(word);
-            din   = KEY ^ (16'h0001 << word);
+            search = 1'b0;
+            write  = 1'b1;
+            addr   = 4'(word);
+            din    = KEY ^ (16'h0001 << word);
         end
         @(negedge clk);
         write  = 1'b0;
@@ -242,8 +337,8 @@ module controller_model_tb;
         din    = KEY;
 
         for (int step = 0; step < 3; step++) begin
-            code  = step == 1 ? 4'd5 : 4'd6;
-            flags = code >= pass_at_6.first_pass() ? 16'h0000 : 16'hFFFF;
+            code  = step == 1 ? other : 4'(MIDDLE);
+            flags = code >= pass_in_middle.first_pass() ? 16'h0000 : 16'hFFFF;
             #2;
             trim = code;
             @(posedge clk);
@@ -256,15 +351,25 @@ module controller_model_tb;
             end
         end
 
+        // A clear drops the flags and the valid bits and keeps the words, so
+        // a search of word 0's own data then misses.
         searches = direct.searches;
         write = 1'b1;
         addr  = 4'd0;
         din   = 16'h0000;
         @(negedge clk);
-        write  = 1'b0;
+        if (direct.searches != searches || direct.words[0] !== (KEY ^ 16'h0001) || match !== 16'h0000
+            || direct.valid !== 16'h0000 || hit !== 1'b0 || multi !== 1'b0 || hit_addr !== 4'd0) begin
+            $display("code_change: search and write both high did not clear");
+            bad = 1'b1;
+        end
+        write = 1'b0;
+        din   = KEY ^ 16'h0001;
+        trim  = 4'(MIDDLE);
+        @(negedge clk);
         search = 1'b0;
-        if (direct.searches != searches || direct.words[0] !== (KEY ^ 16'h0001) || match !== flags) begin
-            $display("code_change: search and write both high were not idle");
+        if (match !== 16'h0000 || direct.searches != searches + 1) begin
+            $display("code_change: a cleared word read %h", match);
             bad = 1'b1;
         end
 
@@ -275,15 +380,15 @@ module controller_model_tb;
     initial begin
         pass_at_0.run("pass_at_0", 0, bad);
         failures += bad;
-        pass_at_6.run("pass_at_6", 0, bad);
+        pass_in_middle.run($sformatf("pass_at_%0d", MIDDLE), 0, bad);
         failures += bad;
-        pass_at_12.run("pass_at_12", 0, bad);
+        pass_at_max.run($sformatf("pass_at_%0d", MAX_PASS), 0, bad);
         failures += bad;
-        pass_at_13.run("pass_at_13", 0, bad);
+        pass_above_max.run($sformatf("pass_at_%0d", MAX_PASS + 1), 0, bad);
         failures += bad;
         no_pass.run("no_pass", 0, bad);
         failures += bad;
-        pass_at_6.run("reset_mid_trim", 20, bad);
+        pass_in_middle.run("reset_mid_trim", 19, bad);
         failures += bad;
         code_change(bad);
         failures += bad;

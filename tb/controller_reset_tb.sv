@@ -16,6 +16,11 @@ module controller_reset_tb;
     wire  [3:0]  fuse_code;
     wire         done;
     wire         fail;
+    wire         hit;
+    wire  [3:0]  hit_addr;
+    wire         multi;
+    logic [14:0] mask = 15'h0000;
+    logic        sleep = 1'b0;
 
     integer reset_unknowns = 0;
     integer samples = 0;
@@ -26,7 +31,7 @@ module controller_reset_tb;
     );
 
     centam_model model (
-        .clk, .search, .write, .din, .addr, .trim, .match
+        .clk, .search, .write, .din, .mask, .addr, .trim, .sleep, .match, .hit, .hit_addr, .multi
     );
 
     always #5 clk = ~clk;

@@ -50,8 +50,8 @@ module replay_top;
             cycles++;
         end
 
-        $display("replay done=%b fail=%b fuse_code=%0d stub_errors=%0d searches=%0d cycles=%0d",
-                 done, fail, fuse_code, stub.errors, stub.searches, cycles);
+        $display("replay done=%b fail=%b fuse_code=%0d stub_errors=%0d clears=%0d searches=%0d cycles=%0d",
+                 done, fail, fuse_code, stub.errors, stub.clears, stub.searches, cycles);
         $finish(0);
     end
 

@@ -5,6 +5,8 @@
 module trim_controller_tb;
 
     localparam logic [15:0] NONE = 16'hxxxx;
+    localparam int          MAX_PASS = trim_limits::MAX_PASS;
+    localparam int          MIDDLE = MAX_PASS / 2;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b1;
@@ -125,7 +127,8 @@ module trim_controller_tb;
         release match;
         repeat (2) @(negedge clk);
         if (search !== 1'b0 || write !== 1'b0 || done !== 1'b1 || fail !== held_fail
-            || fuse_code !== held_code || stub.searches != searches_after || stub.writes != 16) begin
+            || fuse_code !== held_code || stub.searches != searches_after || stub.writes != 16
+            || stub.clears != 1) begin
             $display("case %0s: outputs moved after done", name);
             bad = 1'b1;
         end
@@ -164,24 +167,20 @@ module trim_controller_tb;
         fill(0, 15, 16'h0000);
         run_case("pass_at_0", 1'b0, 4'd3);
 
-        // pass in the middle
+        // pass in the middle, each code below it missing in other words
         fill(0, 15, 16'h0000);
-        set(0, 16'hFFFF);
-        set(1, 16'h8001);
-        set(2, 16'h0100);
-        set(3, 16'h0020);
-        set(4, 16'h4000);
-        run_case("pass_at_5", 1'b0, 4'd8);
+        for (int code = 0; code < MIDDLE; code++)
+            set(code, 16'h8001 << code);
+        run_case($sformatf("pass_at_%0d", MIDDLE), 1'b0, 4'(MIDDLE + 3));
 
-        // highest code that can be fused
-        fill(0, 11, 16'h0001);
-        fill(12, 15, 16'h0000);
-        run_case("pass_at_12", 1'b0, 4'd15);
+        // highest code that is fused, and the one above it
+        fill(0, MAX_PASS - 1, 16'h0001);
+        fill(MAX_PASS, 15, 16'h0000);
+        run_case($sformatf("pass_at_%0d", MAX_PASS), 1'b0, 4'(MAX_PASS + 3));
 
-        // above MAX_PASS
-        fill(0, 12, 16'h0002);
-        fill(13, 15, 16'h0000);
-        run_case("pass_at_13", 1'b1, 4'd0);
+        fill(0, MAX_PASS, 16'h0002);
+        fill(MAX_PASS + 1, 15, 16'h0000);
+        run_case($sformatf("pass_at_%0d", MAX_PASS + 1), 1'b1, 4'd0);
 
         fill(0, 14, 16'h1000);
         set(15, 16'h0000);
@@ -191,54 +190,53 @@ module trim_controller_tb;
         run_case("no_pass", 1'b1, 4'd0);
 
         // codes above the first pass not simulated
-        fill(0, 3, 16'h0008);
-        set(4, 16'h0000);
-        fill(5, 15, NONE);
-        run_case("x_above_pass_at_4", 1'b0, 4'd7);
+        fill(0, MIDDLE - 1, 16'h0008);
+        set(MIDDLE, 16'h0000);
+        fill(MIDDLE + 1, 15, NONE);
+        run_case($sformatf("x_above_pass_at_%0d", MIDDLE), 1'b0, 4'(MIDDLE + 3));
 
         set(0, 16'h0000);
         fill(1, 15, NONE);
         run_case("x_above_pass_at_0", 1'b0, 4'd3);
 
-        fill(0, 11, 16'h0800);
-        set(12, 16'h0000);
-        fill(13, 15, NONE);
-        run_case("x_above_pass_at_12", 1'b0, 4'd15);
+        fill(0, MAX_PASS - 1, 16'h0800);
+        set(MAX_PASS, 16'h0000);
+        fill(MAX_PASS + 1, 15, NONE);
+        run_case($sformatf("x_above_pass_at_%0d", MAX_PASS), 1'b0, 4'(MAX_PASS + 3));
 
-        fill(0, 12, 16'h0800);
-        set(13, 16'h0000);
-        fill(14, 15, NONE);
-        run_case("x_above_pass_at_13", 1'b1, 4'd0);
+        fill(0, MAX_PASS, 16'h0800);
+        set(MAX_PASS + 1, 16'h0000);
+        fill(MAX_PASS + 2, 15, NONE);
+        run_case($sformatf("x_above_pass_at_%0d", MAX_PASS + 1), 1'b1, 4'd0);
 
         // codes above the first pass that fail again must not matter
-        fill(0, 5, 16'hFFFF);
-        set(6, 16'h0000);
-        fill(7, 15, 16'hFFFF);
-        run_case("fail_above_pass_at_6", 1'b0, 4'd9);
+        fill(0, MIDDLE - 1, 16'hFFFF);
+        set(MIDDLE, 16'h0000);
+        fill(MIDDLE + 1, 15, 16'hFFFF);
+        run_case($sformatf("fail_above_pass_at_%0d", MIDDLE), 1'b0, 4'(MIDDLE + 3));
 
         // Pipeline slips. Only the first pass and the codes above it are all
         // low, and the code below misses in one bit, so a flag sampled one
         // edge early or late, or a trim that lags its search, moves the code.
-        fill(0, 5, 16'hFFFF);
-        set(6, 16'h0008);
-        fill(7, 15, 16'h0000);
-        run_case("slip_pass_at_7", 1'b0, 4'd10);
+        fill(0, MAX_PASS - 2, 16'hFFFF);
+        set(MAX_PASS - 1, 16'h0008);
+        fill(MAX_PASS, 15, 16'h0000);
+        run_case($sformatf("slip_pass_at_%0d", MAX_PASS), 1'b0, 4'(MAX_PASS + 3));
 
         set(0, 16'h8000);
         fill(1, 15, 16'h0000);
         run_case("slip_pass_at_1", 1'b0, 4'd4);
 
-        fill(0, 10, 16'h7FFF);
-        set(11, 16'h0001);
-        fill(12, 15, 16'h0000);
-        run_case("slip_pass_at_12", 1'b0, 4'd15);
+        fill(0, MAX_PASS - 1, 16'h7FFF);
+        set(MAX_PASS, 16'h0001);
+        fill(MAX_PASS + 1, 15, 16'h0000);
+        run_case($sformatf("slip_pass_at_%0d", MAX_PASS + 1), 1'b1, 4'd0);
 
-        fill(0, 2, 16'hFFFF);
-        set(3, 16'h0200);
-        set(4, 16'h0000);
-        set(5, 16'h0200);
-        fill(6, 15, 16'hFFFF);
-        run_case("single_pass_at_4", 1'b0, 4'd7);
+        fill(0, 15, 16'hFFFF);
+        set(MAX_PASS - 1, 16'h0200);
+        set(MAX_PASS, 16'h0000);
+        set(MAX_PASS + 1, 16'h0200);
+        run_case($sformatf("single_pass_at_%0d", MAX_PASS), 1'b0, 4'(MAX_PASS + 3));
 
         // reset in the middle of the search steps, then a full trim
         fill(0, 15, 16'hFFFF);
@@ -257,9 +255,9 @@ module trim_controller_tb;
         end
         @(negedge clk);
         rst_n = 1'b1;
-        fill(0, 1, 16'h0010);
-        fill(2, 15, 16'h0000);
-        run_case("after_reset_pass_at_2", 1'b0, 4'd5);
+        set(0, 16'h0010);
+        fill(1, 15, 16'h0000);
+        run_case("after_reset_pass_at_1", 1'b0, 4'd4);
 
         $display("failures = %0d", failures);
         $display("reset_unknowns = %0d", reset_unknowns);

@@ -99,3 +99,48 @@ def test_controller_delays_fail_for_an_unknown_corner():
 def test_controller_wrapper_compiles(tmp_path):
     image = cosim.compile_controller(tmp_path, 0.376, 0.349)
     assert image.exists()
+
+
+# the macro's new pins in the deck
+
+PORTS = (["clk", "search", "write"] + [f"din[{i}]" for i in range(15, -1, -1)] + [f"mask[{i}]" for i in range(14, -1, -1)]
+         + [f"addr[{i}]" for i in range(3, -1, -1)] + [f"trim[{i}]" for i in range(3, -1, -1)] + ["sleep"]
+         + [f"match_{i}" for i in range(15, -1, -1)] + ["hit"] + [f"hit_addr[{i}]" for i in range(3, -1, -1)]
+         + ["multi", "vdd", "0"])
+
+
+def _deck_lines(tmp_path):
+    return cosim.deck_text("header.spice", "cells.spice", 1.2, tmp_path / "controller.vvp").splitlines()
+
+
+def test_macro_takes_every_port_in_order(tmp_path):
+    lines = [line for line in _deck_lines(tmp_path) if line.startswith("Xdut ")]
+    assert len(lines) == 1
+    assert lines[0].split()[1:] == PORTS + ["centam"]
+
+
+def test_mask_and_sleep_are_tied_low_through_kit_buffers(tmp_path):
+    lines = _deck_lines(tmp_path)
+    assert "Vlow n_low 0 0" in lines
+    for pin in [f"mask[{i}]" for i in range(15)] + ["sleep"]:
+        drivers = [line.split() for line in lines if line.startswith("Xb") and line.split()[1] == pin]
+        assert len(drivers) == 1, pin
+        assert drivers[0][2:] == ["n_low", "vbench", "0", "sg13g2_buf_1"], pin
+    # column 15 has no mask pin
+    assert not any("mask[15]" in line for line in lines)
+
+
+def test_encoder_outputs_are_loaded_like_the_flags(tmp_path):
+    lines = _deck_lines(tmp_path)
+    for pin in ["hit", "multi"] + [f"hit_addr[{i}]" for i in range(4)]:
+        loads = [line.split() for line in lines if line.startswith("Xload") and line.split()[2] == pin]
+        assert len(loads) == 1 and loads[0][3:] == ["vbench", "0", "sg13g2_buf_2"], pin
+        caps = [line.split() for line in lines if line.startswith("Cload") and line.split()[1] == pin]
+        assert len(caps) == 1 and caps[0][2:] == ["0", "20f"], pin
+
+
+def test_every_macro_pin_is_driven_or_loaded(tmp_path):
+    lines = _deck_lines(tmp_path)
+    others = [line.split() for line in lines if not line.startswith("Xdut ")]
+    for pin in PORTS[:-2]:
+        assert any(pin in fields for fields in others), pin

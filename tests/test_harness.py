@@ -232,3 +232,14 @@ def test_seed_missing_or_conflicting_fails(monkeypatch, tmp_path, given, header)
     monkeypatch.setenv("SIGNOFF_SEED", given)
     with pytest.raises(harness.RunError):
         harness.seed()
+
+
+def test_macro_ports_follow_the_macro_port_order():
+    ports = harness.macro_ports()
+    assert len(ports) == 67
+    assert ports[:4] == ["clk", "search", "write", "din[15]"]
+    assert ports[19:35] == [f"mask[{i}]" for i in range(14, -1, -1)] + ["addr[3]"]
+    assert ports[37:43] == ["addr[0]", "trim[3]", "trim[2]", "trim[1]", "trim[0]", "sleep"]
+    assert ports[43] == "match[15]" and ports[58] == "match[0]"
+    assert ports[59:] == ["hit", "hit_addr[3]", "hit_addr[2]", "hit_addr[1]", "hit_addr[0]", "multi", "vdd", "0"]
+    assert harness.macro_ports("flag_{}")[43] == "flag_15"

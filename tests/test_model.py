@@ -104,3 +104,113 @@ def test_full_match_below_trip_reads_miss(tmp_path):
     lines = probe(tmp_path, "model_known.hex", "model_known_searches.txt", V_DROOP=0.7)
     assert lines[0]["match_margin_v"] == pytest.approx(-0.1, abs=MV)
     assert lines[0]["match"] == "0000"
+
+
+# valid bits and clear, hit address, masked search and sleep
+
+MODE_LINE = re.compile(r"^(\w+) match=(\S+) hit=(\S+) hit_addr=(\S+) multi=(\S+) flag_ns=(\S+) encode_ns=(\S+) "
+                       r"miss_margin_v=(\S+)$", re.MULTILINE)
+
+
+def modes(tmp_path, operations, **changes):
+    """One dict of outputs after each operation of a tests/cases/model_modes_*.txt list."""
+    params = KNOWN | changes
+    image = tmp_path / "modes.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "model_modes",
+                    *(f"-Pmodel_modes.{name}={value}" for name, value in params.items()),
+                    str(ROOT / "rtl/centam_model.sv"), str(CASES / "model_modes.sv")],
+                   cwd=ROOT, check=True, timeout=120)
+    result = subprocess.run(["vvp", "-n", str(image), f"+operations={CASES / operations}"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=120, check=True)
+    lines = [{"op": op, "match": flags, "hit": hit, "hit_addr": address, "multi": multi,
+              "flag_ns": float(flag), "encode_ns": float(encode), "miss_margin_v": float(margin)}
+             for op, flags, hit, address, multi, flag, encode, margin in MODE_LINE.findall(result.stdout)]
+    done = re.search(r"^modes operations=(\d+)$", result.stdout, re.MULTILINE)
+    if done is None:
+        raise ValueError(f"the operations did not all run:\n{result.stdout}")
+    operations_run = int(done.group(1))
+    return [line for line in lines if line["op"] not in ("asleep", "awake")], \
+        [line for line in lines if line["op"] in ("asleep", "awake")], operations_run
+
+
+def outputs(line):
+    return line["match"], line["hit"], line["hit_addr"], line["multi"]
+
+
+def test_words_are_unknown_until_a_clear(tmp_path):
+    lines, _, count = modes(tmp_path, "model_modes_clear.txt")
+    assert count == len(lines) == 11
+    # a write alone leaves the other valid bits unknown
+    assert "x" in lines[1]["match"].lower() and lines[1]["hit"] == "x"
+    # The clear drops every flag at T_CQ and the encoder follows 0.3 ns later.
+    assert outputs(lines[2]) == ("0000", "0", "0", "0")
+    assert lines[2]["flag_ns"] == pytest.approx(0.35, abs=PS)
+    assert lines[2]["encode_ns"] == pytest.approx(0.65, abs=PS)
+    # nothing written since the clear, so nothing can match
+    assert outputs(lines[3]) == ("0000", "0", "0", "0")
+
+
+def test_hit_address_is_the_lowest_match(tmp_path):
+    lines, _, _ = modes(tmp_path, "model_modes_clear.txt")
+    # words 3 and 9 rise at 1.08 + 0.23 ns, the encoder 0.3 ns after them
+    assert outputs(lines[6]) == ("0208", "1", "3", "1")
+    assert lines[6]["flag_ns"] == pytest.approx(1.31, abs=PS)
+    assert lines[6]["encode_ns"] == pytest.approx(1.61, abs=PS)
+    # word 3 rewritten: word 9 alone, its flag held, word 3 falling at 1.08 + 0.19 ns
+    assert outputs(lines[8]) == ("0200", "1", "9", "0")
+    assert lines[8]["flag_ns"] == pytest.approx(1.27, abs=PS)
+    assert lines[8]["encode_ns"] == pytest.approx(1.57, abs=PS)
+    # a clear keeps the words but drops their valid bits
+    assert outputs(lines[9]) == ("0000", "0", "0", "0")
+    assert outputs(lines[10]) == ("0000", "0", "0", "0")
+
+
+def test_encoder_delay_is_a_parameter(tmp_path):
+    lines, _, _ = modes(tmp_path, "model_modes_clear.txt", T_ENCODE=0.6)
+    assert lines[6]["encode_ns"] == pytest.approx(1.91, abs=PS)
+    assert lines[2]["encode_ns"] == pytest.approx(0.95, abs=PS)
+
+
+def test_masked_columns_are_left_out(tmp_path):
+    lines, _, _ = modes(tmp_path, "model_modes_mask.txt")
+    # Word 0 misses KEY in bits 0 and 1. At code 4 both bits take the line to ground (margin 0.6 V),
+    # bit 1 alone to 0.3 V, and with both masked the word matches.
+    assert lines[2]["match"] == "0000" and lines[2]["miss_margin_v"] == pytest.approx(0.6, abs=MV)
+    assert lines[3]["match"] == "0000" and lines[3]["miss_margin_v"] == pytest.approx(0.3, abs=MV)
+    assert outputs(lines[4]) == ("0001", "1", "0", "0")
+    # At code 2 one unmasked bit is not captured (0.10 ns after its crossing), two bits are.
+    assert lines[5]["match"] == "0001" and lines[5]["miss_margin_v"] == pytest.approx(0.15, abs=MV)
+    assert lines[6]["match"] == "0000"
+    assert lines[6]["flag_ns"] == pytest.approx(0.98 + 0.19, abs=PS)
+
+
+def test_column_15_is_always_compared(tmp_path):
+    lines, _, _ = modes(tmp_path, "model_modes_mask.txt")
+    # word 1 misses KEY in bit 15 alone and every other column is masked
+    assert outputs(lines[8]) == ("0001", "1", "0", "0")
+    assert lines[8]["miss_margin_v"] == pytest.approx(0.3, abs=MV)
+    assert outputs(lines[9]) == ("0002", "1", "1", "0")
+
+
+def test_sleep_holds_every_output_low_until_the_next_search(tmp_path):
+    lines, sleeping, _ = modes(tmp_path, "model_modes_sleep.txt")
+    assert outputs(lines[3]) == ("0208", "1", "3", "1")
+    assert [outputs(line) for line in sleeping] == [("0000", "0", "0", "0")] * 2
+    # a write and an idle cycle after wake leave them low
+    assert outputs(lines[4]) == outputs(lines[5]) == outputs(lines[6]) == ("0000", "0", "0", "0")
+    # the words and valid bits were kept
+    assert outputs(lines[7]) == ("0208", "1", "3", "1")
+    assert lines[7]["flag_ns"] == pytest.approx(1.31, abs=PS)
+
+
+def test_sleep_before_the_flags_settle_or_a_clock_in_sleep_is_unknown(tmp_path):
+    lines, _, _ = modes(tmp_path, "model_modes_sleep.txt")
+    assert lines[8]["op"] == "sleep_early" and lines[8]["hit"] == "x"
+    assert outputs(lines[9]) == ("0208", "1", "3", "1")
+    assert lines[10]["op"] == "clock_in_sleep"
+    assert outputs(lines[10]) == ("xxxx", "x", "x", "x")
+
+
+def test_unknown_operation_stops_the_probe(tmp_path):
+    with pytest.raises(ValueError):
+        modes(tmp_path, "model_modes_garbled.txt")

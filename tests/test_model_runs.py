@@ -3,6 +3,7 @@ import pytest
 from centam import model
 from centam.blocks import ModelParameters
 from centam.harness import KEY, RunError, trim_words
+from centam.replay import max_pass
 
 PARAMETERS = ModelParameters(VDD=1.2, T_CQ=0.3, T_SL=0.1, T_REP0=0.2, T_STEP=0.05, T_SE=0.25, T_CAPTURE=0.1,
                              T_FLAG_FALL=0.2, T_FLAG_RISE=0.24, I_MISS=90.0, C_ML=40.0, V_TRIP=0.65, V_DROOP=0.03)
@@ -53,13 +54,39 @@ def test_model_search_times_from_the_equations(tmp_path):
     assert searches[1].miss_margin_v == pytest.approx(0.65 - v_ml, abs=2e-3)
 
 
+def test_masked_search_counts_unmasked_bits_only(tmp_path):
+    # KEY ^ 3 misses word 0 in bit 1, word 1 in bit 0 and every other word i in bits 0, 1 and i.
+    words = trim_words()
+    searches = model.run_searches(PARAMETERS, words, [KEY ^ 3] * 4, 0, tmp_path,
+                                  masks=[0x0000, 0x0002, 0x0001, 0x0003])
+    assert [item.flags for item in searches] == [0x0000, 0x0001, 0x0002, 0x0003]
+    # At code 0 se comes 0.45 ns after the search lines. A one-bit miss is then at 1.2 - 2.25 x 0.45 V,
+    # and with bits 0 and 1 masked every remaining miss is one bit; counted unmasked they would be
+    # three and at ground.
+    one_bit = 0.65 - (1.2 - 90 / 40 * 0.45)
+    assert searches[0].miss_margin_v == pytest.approx(one_bit, abs=2e-3)
+    assert searches[3].miss_margin_v == pytest.approx(one_bit, abs=2e-3)
+    assert one_bit < 0.6
+
+
+@pytest.mark.parametrize("masks", [[0x8000], [-1], [True], [0, 0]], ids=["column_15", "negative", "bool", "two"])
+def test_bad_mask_raises(tmp_path, masks):
+    with pytest.raises(RunError):
+        model.run_searches(PARAMETERS, trim_words(), [KEY], 4, tmp_path, masks=masks)
+
+
 def test_trim_on_the_model_fuses_the_pass_plus_guard(tmp_path):
     # t_cross = 0.4 + 0.55 * 40 / 90 = 0.644 and t_se(c) = 0.85 + 0.05 c; a miss needs t_se - t_cross >= 0.1,
-    # which holds from code 0. With T_REP0 0.3 ns lower it holds from 0.05 c >= 0.194, code 4.
+    # which holds from code 0. With T_REP0 at 0.02 ns it holds from 0.05 c >= 0.074, code 2, and at
+    # -0.03 ns from code 3.
+    assert max_pass() == 2
     assert model.run_trim(PARAMETERS, tmp_path / "a").code == 3
-    later = ModelParameters(**{**PARAMETERS.__dict__, "T_REP0": -0.1})
+    later = ModelParameters(**{**PARAMETERS.__dict__, "T_REP0": 0.02})
     trim = model.run_trim(later, tmp_path / "b")
-    assert (trim.code, trim.fail) == (7, False)
+    assert (trim.code, trim.fail) == (5, False)
+    above = ModelParameters(**{**PARAMETERS.__dict__, "T_REP0": -0.03})
+    trim = model.run_trim(above, tmp_path / "c")
+    assert trim.fail
 
 
 def test_parse_trim_needs_one_finished_result():

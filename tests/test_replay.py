@@ -8,7 +8,7 @@ import sys
 
 import pytest
 
-from centam.replay import ROOT, ReplayError, main, replay
+from centam.replay import ROOT, ReplayError, main, max_pass, replay
 
 CASES = ROOT / "tests" / "cases"
 
@@ -22,16 +22,19 @@ def sweep(first_pass):
     return flags
 
 
+MAX_PASS = max_pass()
+
+
 # known answers
 
-@pytest.mark.parametrize("first_pass, code", [(0, 3), (1, 4), (4, 7), (9, 12), (12, 15)])
-def test_passing_code_plus_guard(tmp_path, first_pass, code):
+@pytest.mark.parametrize("first_pass", sorted({0, 1, MAX_PASS // 2, MAX_PASS}))
+def test_passing_code_plus_guard(tmp_path, first_pass):
     result = replay(sweep(first_pass), tmp_path)
-    assert (result.code, result.done, result.fail) == (code, True, False)
+    assert (result.code, result.done, result.fail) == (first_pass + 3, True, False)
 
 
-@pytest.mark.parametrize("first_pass", [13, 15])
-def test_pass_above_12_fails(tmp_path, first_pass):
+@pytest.mark.parametrize("first_pass", sorted({MAX_PASS + 1, 13, 15}))
+def test_pass_above_max_pass_fails(tmp_path, first_pass):
     result = replay(sweep(first_pass), tmp_path)
     assert (result.code, result.done, result.fail) == (None, True, True)
 
@@ -43,14 +46,14 @@ def test_no_pass_fails(tmp_path):
 
 
 def test_flags_above_first_pass_do_not_matter(tmp_path):
-    flags = sweep(5) | {6: 0xFFFF, 7: 0x0001}
-    assert replay(flags, tmp_path).code == 8
+    flags = sweep(1) | {2: 0xFFFF, 3: 0x0001}
+    assert replay(flags, tmp_path).code == 4
 
 
 def test_numpy_words(tmp_path):
     np = pytest.importorskip("numpy")
-    flags = {np.int64(code): np.uint16(word) for code, word in sweep(2).items()}
-    assert replay(flags, tmp_path).code == 5
+    flags = {np.int64(code): np.uint16(word) for code, word in sweep(1).items()}
+    assert replay(flags, tmp_path).code == 4
 
 
 # garbled inputs
@@ -86,7 +89,7 @@ def fake_vvp(tmp_path, monkeypatch):
     return install
 
 
-GOOD = "replay done=1 fail=0 fuse_code=7 stub_errors=0 searches=6 cycles=24"
+GOOD = "replay done=1 fail=0 fuse_code=7 stub_errors=0 clears=1 searches=6 cycles=24"
 
 
 @pytest.mark.parametrize("text, status", [
@@ -98,9 +101,12 @@ GOOD = "replay done=1 fail=0 fuse_code=7 stub_errors=0 searches=6 cycles=24"
     (GOOD.replace("done=1", "done=x"), 0),
     (GOOD.replace("fail=0", "fail=z"), 0),
     (GOOD.replace("stub_errors=0", "stub_errors=2"), 0),
+    (GOOD.replace("clears=1", "clears=0"), 0),
+    (GOOD.replace("clears=1", "clears=2"), 0),
+    (GOOD.replace("clears=1 ", ""), 0),
     (GOOD + "\n" + GOOD, 0),
 ], ids=["exit_status", "no_line", "cut_line", "x_code", "never_done", "x_done", "z_fail",
-        "stub_errors", "two_lines"])
+        "stub_errors", "no_clear", "two_clears", "old_line", "two_lines"])
 def test_bad_simulator_output_raises(tmp_path, fake_vvp, text, status):
     fake_vvp(text, status)
     with pytest.raises(ReplayError):
@@ -112,6 +118,34 @@ def test_fake_vvp_good_line_is_read(tmp_path, fake_vvp):
     assert replay(sweep(0), tmp_path / "run").code == 7
 
 
+# the acceptance window's top, read from the RTL
+
+PACKAGE = "package trim_limits;\n    localparam int MAX_PASS = {};\nendpackage\nmodule trim_controller;\nendmodule\n"
+
+
+@pytest.mark.parametrize("value", [0, 2, 12])
+def test_max_pass_is_read_from_the_package(value):
+    assert max_pass(PACKAGE.format(value)) == value
+
+
+@pytest.mark.parametrize("text", [
+    "module trim_controller #(parameter int MAX_PASS = 2);\nendmodule\n",
+    PACKAGE.format(2) + PACKAGE.format(3),
+    PACKAGE.format("2 + 1"),
+    PACKAGE.format(16),
+    PACKAGE.format("x"),
+    PACKAGE.format(2).replace("    localparam int MAX_PASS = 2;\n", ""),
+    PACKAGE.format(2).replace("    localparam", "    localparam int MAX_PASS = 3;\n    localparam"),
+], ids=["no_package", "two_packages", "expression", "code_16", "unknown", "no_value", "two_values"])
+def test_max_pass_refuses_a_missing_or_garbled_value(text):
+    with pytest.raises(ReplayError):
+        max_pass(text)
+
+
+def test_max_pass_of_the_project_is_within_the_codes():
+    assert 0 <= MAX_PASS and MAX_PASS + 3 <= 15
+
+
 # command line
 
 def run_cli(case, workdir):
@@ -120,9 +154,9 @@ def run_cli(case, workdir):
 
 
 def test_cli_prints_code(tmp_path):
-    result = run_cli("replay_pass_at_4.json", tmp_path)
+    result = run_cli("replay_pass_at_1.json", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert result.stdout.strip() == "trim_code = 7"
+    assert result.stdout.strip() == "trim_code = 4"
 
 
 def test_cli_fail_exits_nonzero(tmp_path):

@@ -23,8 +23,13 @@ module model_probe #(
     logic        write = 1'b0;
     logic [15:0] din = 16'h0000;
     logic [3:0]  addr = 4'd0;
+    logic [14:0] mask = 15'h0000;
     logic [3:0]  trim = 4'd0;
+    logic        sleep = 1'b0;
     wire  [15:0] match;
+    wire         hit;
+    wire  [3:0]  hit_addr;
+    wire         multi;
 
     logic [15:0] stored [0:15];
     realtime     edge_time;
@@ -35,7 +40,7 @@ module model_probe #(
         .T_CAPTURE(T_CAPTURE), .T_FLAG_FALL(T_FLAG_FALL), .T_FLAG_RISE(T_FLAG_RISE),
         .I_MISS(I_MISS), .C_ML(C_ML), .V_TRIP(V_TRIP), .V_DROOP(V_DROOP)
     ) model (
-        .clk, .search, .write, .din, .addr, .trim, .match
+        .clk, .search, .write, .din, .mask, .addr, .trim, .sleep, .match, .hit, .hit_addr, .multi
     );
 
     // 20 ns period, so that slow parameter sets settle within the high phase
@@ -56,7 +61,12 @@ module model_probe #(
         end
         $readmemh(words_path, stored);
 
-        // writes
+        // clear, then writes
+        @(negedge clk);
+        search = 1'b1;
+        write  = 1'b1;
+        @(negedge clk);
+        search = 1'b0;
         for (int word = 0; word < 16; word++) begin
             @(negedge clk);
             write = 1'b1;
