@@ -60,7 +60,7 @@ the replica row, next to the always-miss cell, so rml needs no tap.
 | control | xschem/control.sch | input delays and latches for the operation, address and trim, phase logic |
 | wire_loads | xschem/wire_loads.sch | estimated wire capacitance outside the drawn core (se, pre_b, sen, wen) |
 | centam | xschem/centam.sch | the macro top, every block by repeated instances |
-| trim_controller | rtl/trim_controller.sv | writes the trim pattern, steps the code, fuses pass + 3 |
+| trim_controller | rtl/trim_controller.sv | clears the valid bits, writes the trim pattern, steps the code, fuses pass + 3 |
 | centam_model | rtl/centam_model.sv | real-number model of search timing and miss margin, with the macro's pins |
 
 ## Results
@@ -163,10 +163,15 @@ The datasheet holds the pins, the timing at the pins and the tester's trim proce
 
 ## Trim
 
-The controller writes word i = KEY xor (1 << i) for i = 0 to 15 (KEY = 0xA5C3), so every word
-misses KEY by one bit in a different column. It then searches KEY once a cycle while stepping the
-code up from 0. The first code whose sixteen flags are all low passes, and the controller drives
-fuse_code = pass + 3 and done, or fail when no code passes or the pass is above 12. Every macro
+The controller first clears the valid bits in one cycle with search and write both high, because
+they power up unknown. It then writes word i = KEY xor (1 << i) for i = 0 to 15 (KEY = 0xA5C3), so
+every word misses KEY by one bit in a different column, and searches KEY once a cycle while stepping
+the code up from 0. The macro's mask pins are tied low while it runs. The first code whose sixteen
+flags are all low passes, and the controller drives fuse_code = pass + 3 and done, or fail when no
+code passes or the pass is above MAX_PASS. MAX_PASS is 2 for now, so the fused code is at most 5. It
+will be set from the slow corner's step and the 3.0 ns limit once the wake outputs are timed. It is
+kept once, in the package trim_limits at the top of rtl/trim_controller.sv, and the testbenches, the
+replay (centam/replay.py) and the tests all read it from there. Every macro
 bench finds its code the same way: it runs one short search of KEY per code on the transistors, from
 code 0 to the first pass, at 1.2 V and 27 C on the corner's process, and replays the flag words to
 the controller RTL in Icarus through a stub with the macro's input-latch and trim-latch timing. The code
@@ -190,7 +195,17 @@ A search at code c takes
 from the clk pin. A word with n mismatching bits discharges its matchline as
 v_ml(t) = vdd - n I_MISS (t - t_sl) / C_ML and crosses the latch trip point V_TRIP at t_cross. It
 reads as a miss only when se trails that crossing by the latch's capture time T_CAPTURE; a full
-match sits V_DROOP below vdd. The miss margin is V_TRIP - v_ml(t_se).
+match sits V_DROOP below vdd. The miss margin is V_TRIP - v_ml(t_se). Only unmasked columns count
+towards n (column 15 is always compared), and a word whose valid bit is clear reads as a miss.
+
+The model keeps the macro's modes as follows.
+
+| mode | what the model does |
+|---|---|
+| valid and clear | a write sets the word's valid bit. A clear (search and write both high at the edge) clears every valid bit and drops every flag at the edge plus T_CQ, and keeps the words. Valid bits start unknown, and a search that meets an unknown valid bit gives that word's flag x |
+| hit address | hit, hit_addr (lowest matching word, 0 when none) and multi follow the flags after T_ENCODE (0.3 ns by default until the search bench makes it from a block run), and are x while any flag is x |
+| masked search | mask[14:0] is latched like din, and a masked column is left out of the comparison and of n |
+| retention sleep | at sleep entry every flag, hit, hit_addr and multi go low at once and stay low until the first search after wake. The words and valid bits are kept. A clk edge while asleep, or sleep entry with clk high or before the last search's flags have settled, gives x flags |
 
 No parameter is typed in. centam/blocks.py makes them in three short block runs at the corner that
 uses them, each from the same netlists as the macro (the extracted core included):
@@ -213,17 +228,21 @@ model over supply (1.08, 1.2, 1.32 V) and temperature (-40, 27, 85 C) at every p
 The cosim bench (benches/cosim.py, centam/cosim.py) runs the controller RTL in Icarus inside ngspice
 through d_cosim. One adc_bridge brings clk, reset, start and the sixteen flags in, and one dac_bridge
 takes the controller's outputs to sg13g2_buf_1 buffers on the macro's pins. The outputs carry the
-clock-to-Q of sg13g2_dfrbp_1 from the kit's Liberty at the corner (tb/cosim_controller.sv). The macro
-runs at the trim conditions with the extracted core, and nothing is set by initial condition: the
-controller writes its sixteen words, steps the code and fuses. At every clk edge the bench compares
+clock-to-Q of sg13g2_dfrbp_1 from the kit's Liberty at the corner (tb/cosim_controller.sv). mask[14:0]
+and sleep are held low by sg13g2_buf_1 buffers from a grounded source, and hit, hit_addr[3:0] and
+multi are each loaded by an sg13g2_buf_2 input and 20 fF like the flags. The macro runs at the trim
+conditions with the extracted core, and nothing is set by initial condition: the controller clears
+the valid bits, writes its sixteen words, steps the code and fuses. At every clk edge the bench compares
 the search, write, din, addr and trim values that the macro latched with what its pins held at the
 edge (row cosim_latch_errors). The transient stops 1 ns after done. cosim.code_difference is the
 difference between that fused code and the one that the same controller fuses on the model.
 
 The controller bench (benches/controller.py) runs tb/controller_model_tb.sv, in which the controller
-trims the model with parameter sets that put the first pass at codes 0, 6, 12 and 13 and nowhere,
-with a reset in the middle of a trim and a code change between searches; the expected results come
-from the trim rule in the testbench. tb/controller_reset_tb.sv counts unknown outputs after reset.
+trims the model with parameter sets that put the first pass at code 0, in the middle, at MAX_PASS,
+at MAX_PASS + 1 and nowhere, with a reset in the middle of a trim and a code change between
+searches; the expected results come from the trim rule in the testbench. It also checks that the
+clear comes before the first write and that the model's flags and encoder outputs are never unknown
+once cleared. tb/controller_reset_tb.sv counts unknown outputs after reset.
 The flow bench (benches/flow.py, flow/) runs the stock OpenROAD flow on the controller at 100 MHz with
 the slow and fast Liberty corners and a 5 % derate, and reads violations and slack from the flow's own
 reports.

@@ -260,7 +260,10 @@ conditions and the corners' own supply and temperature. rtl/trim_controller.sv i
 procedure in logic, and a tester without it drives the same sequence.
 
 1. Set vdd to 1.2 V and the die to 27 C, and run clk at 100 MHz.
-2. Write the pattern. In sixteen write cycles, word i at address i gets KEY xor (1 << i) with
+2. Clear. Drive search = 1 and write = 1 for one cycle after edge 0, with mask[14:0] and sleep
+   low, so that every valid bit is cleared. The valid bits power up unknown, and a word that was never cleared
+   or written can read either way.
+3. Write the pattern. In sixteen write cycles, word i at address i gets KEY xor (1 << i) with
    KEY = 0xA5C3, so every word misses KEY in exactly one bit, each in a different column. KEY has
    eight ones and eight zeros, so both compare stacks are exercised.
 
@@ -268,31 +271,32 @@ procedure in logic, and a tester without it drives the same sequence.
    |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
    | data | A5C2 | A5C1 | A5C7 | A5CB | A5D3 | A5E3 | A583 | A543 | A4C3 | A7C3 | A1C3 | ADC3 | B5C3 | 85C3 | E5C3 | 25C3 |
 
-3. Sweep the code. From the edge after the last write, drive search = 1, write = 0 and din = KEY,
+4. Sweep the code. From the edge after the last write, drive search = 1, write = 0 and din = KEY,
    with trim = 0 after the first edge and one code higher after each following edge. The trim
    latch takes the code while clk is low, so the search evaluated at edge k + 1 uses the code
    driven after edge k, and its flags are sampled at edge k + 2.
 
    | clk edge | driven after the edge | evaluated at the edge | flags sampled at the edge |
    |---|---|---|---|
-   | 15 | write word 15 | write word 14 | |
-   | 16 | search KEY, code 0 | write word 15 | |
-   | 17 | search KEY, code 1 | search, code 0 | |
-   | 18 | search KEY, code 2 | search, code 1 | of code 0 |
-   | 19 | search KEY, code 3 | search, code 2 | of code 1 |
-   | k + 2 | search KEY, code k + 2 | search, code k + 1 | of code k |
+   | 1 | write word 0 | clear | |
+   | 16 | write word 15 | write word 14 | |
+   | 17 | search KEY, code 0 | write word 15 | |
+   | 18 | search KEY, code 1 | search, code 0 | |
+   | 19 | search KEY, code 2 | search, code 1 | of code 0 |
+   | 20 | search KEY, code 3 | search, code 2 | of code 1 |
+   | k + 19 | search KEY, code k + 2 | search, code k + 1 | of code k |
 
-4. Pass. The first code whose sixteen sampled flags are all low is the passing code p. At a lower
+5. Pass. The first code whose sixteen sampled flags are all low is the passing code p. At a lower
    code se fires before at least one word's one-bit miss has been captured, and that word still
    reads as a hit.
-5. Guard. The code to fuse is p + 3.
-6. Fuse. p + 3 is programmed into the die's trim fuses, which drive trim[3:0] from then on.
+6. Guard. The code to fuse is p + 3.
+7. Fuse. p + 3 is programmed into the die's trim fuses, which drive trim[3:0] from then on.
 
-The die fails when no code from 0 to 15 passes, or when p is above 12 so that the guard would run
-past code 15. No passing code means that even the longest replica delay fires se before some
-word's one-bit miss is captured. That points to a slow or open compare stack, a weak matchline or a
+The die fails when no code from 0 to 15 passes, or when p is above MAX_PASS (2, so the fused code is
+at most 5). MAX_PASS is kept in the package trim_limits of rtl/trim_controller.sv. No passing code
+means that even the longest replica delay fires se before some word's one-bit miss is captured. That points to a slow or open compare stack, a weak matchline or a
 faulty latch. The flag that stays high names the word, and word i misses in column i, so it also
-names the column. A pass above 12 means a replica that is
+names the column. A pass above MAX_PASS means a replica that is
 fast against the array by more than the trim was sized for. A failing die gets no fuse and is
 rejected. A code of the tester's own choosing is never fused instead, because only a code with the
 three-code guard has been shown to hold over supply and temperature.
