@@ -18,6 +18,11 @@ WINDOW = (-0.5e-9, 0.5e-9)
 HALVINGS = 10
 LINE_LOAD = "20f"
 BITS = 16
+# sleep is not latched: its timing is the wake time of the standby and modes benches
+UNLATCHED = ("sleep",)
+MASK_LATCH = "mq"
+# control and the drivers sit on the switched periphery supply, driven here at vdd without its switch
+PERIPHERY_SUPPLY = "vddp"
 
 # What each pin does at edges 0 to 5: holds 0 or 1, or changes near the edge (R, F).
 # Every test edge follows an edge at which the pin held its old value, so the register starts
@@ -61,20 +66,27 @@ def wiring(netlists, cells_text):
     control = controls[0]
     drivers = timing.instances(top, driver_cell)
 
-    groups = {"din": [], "op": [], "addr": [], "trim": []}
+    groups = {"din": [], "mask": [], "op": [], "addr": [], "trim": []}
     for bit in range(BITS):
         pin = f"din[{bit}]"
         matches = [driver for driver in drivers if driver.net("din") == pin]
         if len(matches) != 1:
             raise timing.NetlistError(f"{len(matches)} sl_driver instances take {pin}, expected one")
         groups["din"].append((pin, matches[0].net("q")))
+    # the mask latch has no port of its own, so its output is read inside the driver
+    for bit in range(BITS - 1):
+        pin = f"mask[{bit}]"
+        matches = [driver for driver in drivers if driver.net("mask") == pin]
+        if len(matches) != 1:
+            raise timing.NetlistError(f"{len(matches)} sl_driver instances take {pin}, expected one")
+        groups["mask"].append((pin, f"{matches[0].name}.{MASK_LATCH}"))
     groups["op"] = [("search", control.net("pre_b")), ("write", control.net("wen"))]
     for bit in range(4):
         groups["addr"].append((f"addr[{bit}]", control.net(f"a[{bit}]")))
         groups["trim"].append((f"trim[{bit}]", control.net(f"t[{bit}]")))
 
     pins = ["clk"] + [pin for members in groups.values() for pin, _ in members]
-    inputs = [port for port in top.ports if top.directions[port] == "I"]
+    inputs = [port for port in top.ports if top.directions[port] == "I" and port not in UNLATCHED]
     if sorted(pins) != sorted(inputs):
         raise timing.NetlistError(f"the top's inputs {inputs} are not the pins tested {pins}")
     parts = [control] + drivers
@@ -83,7 +95,7 @@ def wiring(netlists, cells_text):
         if pin not in nets:
             raise timing.NetlistError(f"pin {pin} reaches neither control nor an sl_driver")
     supplies = [port for port in top.ports if top.directions[port] == "B"]
-    floating = timing.undriven(parts, pins + supplies)
+    floating = timing.undriven(parts, pins + supplies + [PERIPHERY_SUPPLY])
     if floating:
         raise timing.NetlistError(f"nets with no driver in the bench: {floating}")
     return control, drivers, groups, supplies
@@ -136,6 +148,7 @@ def deck_text(header, netlist, control, drivers, supplies, pins):
              f".include {netlist}",
              f"Vdd {vdd} 0 {{vdd}}",
              f"Vss {vss} 0 0",
+             f"Vddp {PERIPHERY_SUPPLY} 0 {{vdd}}",
              "Vbench pins_vbench 0 {vdd}"]
 
     # pins through kit buffers, sources scaled to the header's supply

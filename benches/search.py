@@ -4,8 +4,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from centam.harness import (Cycle, Run, KEY, WORDS, PERIOD, alongside, bench, corner, flags, hits, log, report,
-                            sample_time, simulate, trimmed_code, trim_words)
+from centam.harness import (Cycle, Run, KEY, WORDS, PERIOD, WAKE_OUTPUTS, alongside, bench, corner, expected_outputs,
+                            hits, log, outputs, report, sample_time, simulate, trimmed_code, trim_words)
 from centam import blocks, measure, model
 
 # a hit, then all missing, so at least one flag moves in every timed search
@@ -48,20 +48,24 @@ def main():
     time = wave["time"]
     flag_waves = [wave[f"match[{i}]"] for i in range(WORDS)]
 
-    worst = 0.0
+    worst, worst_wake = 0.0, 0.0
     elapsed_by_search = []
+    wake_waves = [wave[pin] for pin in WAKE_OUTPUTS]
     for k, cycle in enumerate(cycles):
-        expected = hits(words, cycle.din)
-        word = flags(result, sample_time(run, k), here.vdd)
-        if word != expected:
-            raise measure.MeasureError(f"search {k}: flags {word:04x}, expected {expected:04x}")
+        expected = expected_outputs(hits(words, cycle.din))
+        seen = outputs(result, sample_time(run, k), here.vdd)
+        if seen != expected:
+            raise measure.MeasureError(f"search {k}: flags and wake outputs {seen[0]:04x} {seen[1]:02x}, "
+                                       f"expected {expected[0]:04x} {expected[1]:02x}")
         if k == 0:
             continue
         edge = run.edges()[k]
-        elapsed = measure.search_time(time, wave["clk"], flag_waves, edge - PERIOD / 4, edge + PERIOD * 0.9,
-                                      here.vdd)
-        log(f"search {k} key {cycle.din:04x}: {elapsed * 1e9:.3f} ns")
+        window = (edge - PERIOD / 4, edge + PERIOD * 0.9)
+        elapsed = measure.search_time(time, wave["clk"], flag_waves, *window, here.vdd)
+        wake = measure.settle_time(time, wave["clk"], wake_waves, *window, here.vdd)
+        log(f"search {k} key {cycle.din:04x}: {elapsed * 1e9:.3f} ns, wake outputs {wake * 1e9:.3f} ns")
         worst = max(worst, elapsed)
+        worst_wake = max(worst_wake, wake)
         elapsed_by_search.append(elapsed * 1e9)
 
     # crossings of the traced search
@@ -81,6 +85,7 @@ def main():
     error = model.error_pct([item.search_ns for item in estimates[1:]], elapsed_by_search)
 
     report("search_time_ns", round(worst * 1e9, 4))
+    report("wake_time_ns", round(worst_wake * 1e9, 4))
     report("model_search_time_ns", round(max(item.search_ns for item in estimates[1:]), 4))
     report("model_error_pct", round(error, 2))
     report("trim_code", code)

@@ -1,29 +1,73 @@
 #!/usr/bin/env python3
-"""standby bench: supply current with the clock stopped low after a search."""
+"""standby bench: supply current with the clock stopped low, awake and in sleep, then a wake and a search."""
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from centam.harness import Cycle, Run, KEY, PERIOD, bench, corner, log, report, simulate, trim_words
+from centam.harness import (Cycle, Run, PERIOD, FIRST_EDGE, SLEEP_DELAY, bench, corner, expected_outputs, hits, log,
+                            outputs, report, simulate, trim_words)
 from centam import measure
 
-STOPPED_NS = 40
 AVERAGE_NS = 20
+AWAKE_CYCLES = 4      # clock stopped low, awake
+SLEEP_CYCLES = 8      # clock stopped low, asleep: vddp and the matchlines empty within the first half
+WAKE_CYCLES = 0       # whole cycles between sleep falling and the next edge, beyond the 2.5 ns of its own
 # the code only sets which trim switches are on, which moves leakage by far less than the figure;
 # code 0 is used so that this bench needs no trim sweep
 CODE = 0
+# word 3 hits, so that every output has a level to lose in sleep
+WORD = 3
+# Nothing switches while the clock is stopped, so the step may grow to 2 ns there; the searches still take
+# their steps from the error control and the sources' breakpoints.
+MAX_STEP_NS = 2.0
+
+
+def sequence(words):
+    key = words[WORD]
+    cycles = [Cycle("search", key)]
+    cycles += [Cycle("idle", clock=False) for _ in range(AWAKE_CYCLES)]
+    cycles += [Cycle("idle", clock=False, sleep=True) for _ in range(SLEEP_CYCLES)]
+    cycles += [Cycle("idle", clock=False) for _ in range(WAKE_CYCLES)]
+    cycles += [Cycle("search", key)]
+    return cycles
 
 
 def main():
     here = corner()
-    run = Run(cycles=[Cycle("search", KEY)], code=CODE, words=trim_words(), tail_ns=STOPPED_NS)
+    words = trim_words()
+    cycles = sequence(words)
+    run = Run(cycles=cycles, code=CODE, words=words, max_step_ns=MAX_STEP_NS, tail_ns=0)
     result = simulate(run, here.folder / "standby")
     time, current = result.wave["time"], -result.wave["vdd#branch"]
-    window = (time[-1] - AVERAGE_NS * 1e-9, time[-1])
-    leakage = measure.mean_over(time, current, window)
-    log(f"current at the window's ends: {measure.value_at(time, current, window[0]) * 1e6:.3f} uA, "
-        f"{current[-1] * 1e6:.3f} uA")
-    report("leakage_ua", round(leakage * 1e6, 4))
+
+    def window_before(cycle):
+        end = FIRST_EDGE + (cycle - 1) * PERIOD + SLEEP_DELAY
+        return end - AVERAGE_NS * 1e-9, end
+
+    asleep_from = 1 + AWAKE_CYCLES
+    awake = measure.mean_over(time, current, window_before(asleep_from))
+    sleep = measure.mean_over(time, current, window_before(asleep_from + SLEEP_CYCLES))
+    log(f"awake with the clock stopped low: {awake * 1e6:.3f} uA; asleep: {sleep * 1e6:.3f} uA")
+
+    # every output after the first search, low through sleep and wake, right after the search that follows
+    expected = hits(words, words[WORD])
+    checks = [(FIRST_EDGE + PERIOD - 0.2e-9, expected, "after the first search")]
+    for k in range(asleep_from, len(cycles) - 1):
+        checks.append((FIRST_EDGE + k * PERIOD + SLEEP_DELAY + 1e-9, 0, f"cycle {k}, {'asleep' if cycles[k].sleep else 'awake'}"))
+    checks.append((FIRST_EDGE + len(cycles) * PERIOD - 0.2e-9, expected, "after the search that follows the wake"))
+    wrong = 0
+    for when, flag_word, what in checks:
+        seen = outputs(result, when, here.vdd)
+        errors = measure.output_errors(seen, expected_outputs(flag_word))
+        wrong += errors
+        log(f"{what}: flags {seen[0]:04x}, wake outputs {seen[1]:02x}" + (f", {errors} wrong" if errors else ""))
+
+    sleep_falls = FIRST_EDGE + (asleep_from + SLEEP_CYCLES - 1) * PERIOD + SLEEP_DELAY
+    wake = FIRST_EDGE + (len(cycles) - 1) * PERIOD - sleep_falls
+    report("leakage_ua", round(sleep * 1e6, 4))
+    report("awake_leakage_ua", round(awake * 1e6, 4))
+    report("wrong_outputs", wrong)
+    report("wake_ns", round(wake * 1e9, 3))
     report("cpu_s", round(result.cpu_s, 1))
 
 

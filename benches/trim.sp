@@ -82,7 +82,7 @@ xw0c2 ml0 quiet quiet bitline bitline quiet vdd 0 cam_cell
 xw0c1 ml0 quiet quiet bitline bitline quiet vdd 0 cam_cell
 xw0c0 ml0 quiet quiet bitline bitline quiet vdd 0 cam_cell
 Cml0 ml0 0 13f
-xlatch0 ml0 pre_b se match0 vdd 0 sense_latch
+xlatch0 ml0 pre_b se 0 0 match0 vdd 0 sense_latch
 xflag0 flag0 match0 vdd 0 sg13g2_buf_2
 Cflag0 match0 0 20f
 
@@ -104,21 +104,21 @@ xw14c15 vdd sl15 slb15 bitline bitline quiet vdd 0 cam_cell
 xw15c15 vdd sl15 slb15 bitline bitline quiet vdd 0 cam_cell
 
 * se load: the latches of words 1 to 15 on matched matchlines
-xlatch1 vdd pre_b se match1 vdd 0 sense_latch
-xlatch2 vdd pre_b se match2 vdd 0 sense_latch
-xlatch3 vdd pre_b se match3 vdd 0 sense_latch
-xlatch4 vdd pre_b se match4 vdd 0 sense_latch
-xlatch5 vdd pre_b se match5 vdd 0 sense_latch
-xlatch6 vdd pre_b se match6 vdd 0 sense_latch
-xlatch7 vdd pre_b se match7 vdd 0 sense_latch
-xlatch8 vdd pre_b se match8 vdd 0 sense_latch
-xlatch9 vdd pre_b se match9 vdd 0 sense_latch
-xlatch10 vdd pre_b se match10 vdd 0 sense_latch
-xlatch11 vdd pre_b se match11 vdd 0 sense_latch
-xlatch12 vdd pre_b se match12 vdd 0 sense_latch
-xlatch13 vdd pre_b se match13 vdd 0 sense_latch
-xlatch14 vdd pre_b se match14 vdd 0 sense_latch
-xlatch15 vdd pre_b se match15 vdd 0 sense_latch
+xlatch1 vdd pre_b se 0 0 match1 vdd 0 sense_latch
+xlatch2 vdd pre_b se 0 0 match2 vdd 0 sense_latch
+xlatch3 vdd pre_b se 0 0 match3 vdd 0 sense_latch
+xlatch4 vdd pre_b se 0 0 match4 vdd 0 sense_latch
+xlatch5 vdd pre_b se 0 0 match5 vdd 0 sense_latch
+xlatch6 vdd pre_b se 0 0 match6 vdd 0 sense_latch
+xlatch7 vdd pre_b se 0 0 match7 vdd 0 sense_latch
+xlatch8 vdd pre_b se 0 0 match8 vdd 0 sense_latch
+xlatch9 vdd pre_b se 0 0 match9 vdd 0 sense_latch
+xlatch10 vdd pre_b se 0 0 match10 vdd 0 sense_latch
+xlatch11 vdd pre_b se 0 0 match11 vdd 0 sense_latch
+xlatch12 vdd pre_b se 0 0 match12 vdd 0 sense_latch
+xlatch13 vdd pre_b se 0 0 match13 vdd 0 sense_latch
+xlatch14 vdd pre_b se 0 0 match14 vdd 0 sense_latch
+xlatch15 vdd pre_b se 0 0 match15 vdd 0 sense_latch
 
 * stored words: word 0 holds 0 in bit 15, the others hold 1 there
 .ic v(xw0c15.q)=0 v(xw0c15.qb)={vdd}

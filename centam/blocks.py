@@ -83,7 +83,8 @@ def search_path_text(macro_text):
         if name == "xcore":
             dropped["core"] += 1
             line = re.sub(r"(?<!\S)(bl|blb)\[\d+\](?!\S)", "vdd", line)
-            line = re.sub(r"(?<!\S)wl\[\d+\](?!\S)", "vss", line)
+        # word lines lose their decoder: the core, the valid bits and the sleep clamps see them low
+        line = re.sub(r"(?<!\S)wl\[\d+\](?!\S)", "vss", line)
         kept.append(line)
     if dropped != {"decoder": 1, "bit line drivers": WORDS, "core": 1}:
         raise RunError(f"the macro netlist does not hold one decoder, {WORDS} bit line drivers and one core: {dropped}")
@@ -193,7 +194,7 @@ def dc_deck_text(header, netlist, supply, temp):
               "Vlow low 0 0",
               # the latch open (se low) with its precharge off
               "Vml ml 0 {supply}",
-              "xlatch ml high low match vdd 0 sense_latch",
+              "xlatch ml high low 0 0 match vdd 0 sense_latch",
               # The word line is held high with bl low, so the dc solution cannot leave the cell
               # half-way between its states; q is 0 and the sl stack conducts.
               "Vstack mlcell 0 {supply}",
@@ -296,7 +297,7 @@ def capture_deck_text(header, netlist, supply, temp, vdd, v_trip, delays, se_del
         rml_points.append(f"{up:.5e} 0 {up + 0.2e-9:.5e} {{supply}}")
     lines.append(f"Vrml rml 0 PWL({' '.join(rml_points)})")
     lines.append("xse rml pre_b se_en se vdd 0 se_gen")
-    lines.append("xwire se pre_b sen wen 0 wire_loads")
+    lines.append("xwire se pre_b sen wen 0 0 0 wire_loads")
     lines.append("Vsen sen 0 0")
     lines.append("Vwen wen 0 0")
 
@@ -314,7 +315,7 @@ def capture_deck_text(header, netlist, supply, temp, vdd, v_trip, delays, se_del
             up = first + period / 2 + 0.2e-9
             points.append(f"{up:.5e} 0 {up + 0.2e-9:.5e} {{supply}}")
         lines.append(f"Vml{word} ml{word} 0 PWL({' '.join(points)})")
-        lines.append(f"xlatch{word} ml{word} pre_b se match{word} vdd 0 sense_latch")
+        lines.append(f"xlatch{word} ml{word} pre_b se 0 0 match{word} vdd 0 sense_latch")
         lines.append(f"xload{word} out{word} match{word} vbench 0 sg13g2_buf_2")
         lines.append(f"Cload{word} match{word} 0 20f")
 

@@ -52,9 +52,12 @@ def hits(words, key):
 
 @dataclass
 class Cycle:
-    op: str = "idle"          # search, write or idle
+    op: str = "idle"          # search, write, clear or idle
     din: int = 0
     addr: int = 0
+    mask: int = 0             # bits 0 to 14; column 15 is always compared
+    clock: bool = True        # False leaves clk low through this cycle
+    sleep: bool = False       # sleep level from the previous cycle's low phase
 
 
 @dataclass
@@ -73,6 +76,7 @@ class Run:
     reltol: str | None = None      # looser tolerance for long logic-level runs
     stop_ns: float | None = None   # cut the run short after the first edge
     max_step_ns: float = 0.5
+    valid: int | None = None       # valid bits by initial condition; all set when words are given
     top: str = "centam"            # the subcircuit under test, with the macro's ports
     includes: list = field(default_factory=list)   # files that define it, when not the macro
 
@@ -104,6 +108,8 @@ def _pwl(changes, name):
 def _clock(run):
     changes = [(0.0, "0")]
     for k, edge in enumerate(run.edges()):
+        if not run.cycles[k].clock:
+            continue
         changes.append((edge, "supply"))
         if run.clock_high_after is not None and k == run.clock_high_after:
             edge_fall = edge + PERIOD / 2 + run.clock_high_ns * 1e-9
@@ -115,11 +121,21 @@ def _clock(run):
     return _pwl(changes, "clk")
 
 
-def _input_changes(run, value_of):
+def _input_changes(run, value_of, delay=INPUT_DELAY):
     changes = [(0.0, value_of(run.cycles[0]))]
     for k, cycle in enumerate(run.cycles[1:], start=1):
-        changes.append((FIRST_EDGE + (k - 1) * PERIOD + INPUT_DELAY, value_of(cycle)))
+        changes.append((FIRST_EDGE + (k - 1) * PERIOD + delay, value_of(cycle)))
     return changes
+
+
+# sleep moves in the low phase of the cycle before, once restore is over
+SLEEP_DELAY = 0.75 * PERIOD
+WAKE_OUTPUTS = ["hit"] + [f"hit_addr[{i}]" for i in range(4)] + ["multi"]
+
+
+def valid_node(row, name):
+    """A valid bit's storage node (v or vb) in the macro's schematic."""
+    return f"xdut.xva[{row}].{name}"
 
 
 def level(bit):
@@ -157,9 +173,11 @@ def _circuit(run, header, netlist, title, trim_dc=False):
     # inputs through kit buffers
     lines.append(_clock(run))
     lines.append("Xbclk clk n_clk vbench 0 sg13g2_buf_4")
-    pins = {"search": lambda c: level(c.op == "search"), "write": lambda c: level(c.op == "write")}
+    pins = {"search": lambda c: level(c.op in ("search", "clear")), "write": lambda c: level(c.op in ("write", "clear"))}
     for i in range(BITS):
         pins[f"din[{i}]"] = lambda c, i=i: level((c.din >> i) & 1)
+    for i in range(BITS - 1):
+        pins[f"mask[{i}]"] = lambda c, i=i: level((c.mask >> i) & 1)
     for i in range(4):
         pins[f"addr[{i}]"] = lambda c, i=i: level((c.addr >> i) & 1)
         pins[f"trim[{i}]"] = lambda c, i=i: level((run.code >> i) & 1)
@@ -171,10 +189,16 @@ def _circuit(run, header, netlist, title, trim_dc=False):
             lines.append(_pwl(_input_changes(run, value_of), name))
         lines.append(f"Xb{name} {pin} n_{name} vbench 0 sg13g2_buf_1")
 
-    # flag loads
+    lines.append(_pwl(_input_changes(run, lambda c: level(c.sleep), SLEEP_DELAY), "sleep"))
+    lines.append("Xbsleep sleep n_sleep vbench 0 sg13g2_buf_1")
+
+    # flag and wake output loads
     for i in range(WORDS):
         lines.append(f"Xload{i} flag_out{i} match[{i}] vbench 0 sg13g2_buf_2")
         lines.append(f"Cload{i} match[{i}] 0 20f")
+    for k, pin in enumerate(WAKE_OUTPUTS):
+        lines.append(f"Xwload{k} wake_out{k} {pin} vbench 0 sg13g2_buf_2")
+        lines.append(f"Cwload{k} {pin} 0 20f")
 
     lines.append("Xdut " + " ".join(macro_ports()) + f" {run.top}")
 
@@ -184,12 +208,17 @@ def _circuit(run, header, netlist, title, trim_dc=False):
                 q = (word >> col) & 1
                 lines.append(f".ic v({state_node(row, col, 'q')})={{{level(q)}}} "
                              f"v({state_node(row, col, 'qb')})={{{level(1 - q)}}}")
+    valid = run.valid if run.valid is not None else (0xFFFF if run.words is not None else None)
+    if valid is not None:
+        for row in range(WORDS):
+            bit = (valid >> row) & 1
+            lines.append(f".ic v({valid_node(row, 'v')})={{{level(bit)}}} v({valid_node(row, 'vb')})={{{level(1 - bit)}}}")
 
     return lines
 
 
 def _quoted(run):
-    names = ["clk"] + [f"match[{i}]" for i in range(WORDS)] + list(run.saves)
+    names = ["clk"] + [f"match[{i}]" for i in range(WORDS)] + WAKE_OUTPUTS + list(run.saves)
     return " ".join(f'"{name}"' for name in names)
 
 
@@ -332,6 +361,19 @@ def simulate(run, folder, header=None, netlist=None):
 def flags(result, when, vdd):
     wave = result.wave
     return measure.flag_word(wave["time"], [wave[f"match[{i}]"] for i in range(WORDS)], when, vdd)
+
+
+def outputs(result, when, vdd):
+    """The flags and the wake outputs at time when, as (flag word, wake word)."""
+    wave = result.wave
+    wake = [measure.logic_level(measure.value_at(wave["time"], wave[pin], when), vdd) for pin in WAKE_OUTPUTS]
+    address = sum(bit << i for i, bit in enumerate(wake[1:5]))
+    return flags(result, when, vdd), measure.wake_word(wake[0], address, wake[5])
+
+
+def expected_outputs(flag_word):
+    """(flag word, wake word) that the pins must show for a flag word."""
+    return flag_word, measure.wake_word(*measure.wake_outputs(flag_word))
 
 
 def sample_time(run, k):

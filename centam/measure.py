@@ -259,22 +259,29 @@ def _one_clk_edge(t, clk, vdd, edge_after, edge_before):
     return float(edges[0])
 
 
-def search_time(t, clk, flags, edge_after, edge_before, vdd):
-    """From the clk rising edge in the window to the last flag crossing before edge_before."""
+def settle_time(t, clk, waves, edge_after, edge_before, vdd):
+    """From the clk rising edge in the window to the last half-supply crossing of any wave before edge_before."""
     vdd = _vdd(vdd)
-    flags = _sixteen(flags, "flags")
     edge_before = _number(edge_before, "edge_before")
     start = _one_clk_edge(t, clk, vdd, edge_after, edge_before)
+    waves = list(waves)
+    if not waves:
+        raise MeasureError("no waves to time")
 
     ends = []
-    for flag in flags:
-        moves = np.concatenate([crossings(t, flag, vdd / 2, edge) for edge in ("rise", "fall")])
+    for wave in waves:
+        moves = np.concatenate([crossings(t, wave, vdd / 2, edge) for edge in ("rise", "fall")])
         moves = _in_window(moves, start, edge_before)
         if len(moves):
             ends.append(float(moves.max()))
     if not ends:
-        raise MeasureError(f"no flag moved between {start} and {edge_before}")
+        raise MeasureError(f"nothing moved between {start} and {edge_before}")
     return max(ends) - start
+
+
+def search_time(t, clk, flags, edge_after, edge_before, vdd):
+    """From the clk rising edge in the window to the last flag crossing before edge_before."""
+    return settle_time(t, clk, _sixteen(flags, "flags"), edge_after, edge_before, vdd)
 
 
 def crossing_times(t, clk, signals, vdd, edge_after, edge_before):
@@ -401,3 +408,38 @@ def count_correct(observed, expected):
         difference = _word(seen, f"observed[{index}]") ^ _word(wanted, f"expected[{index}]")
         correct += BITS - bin(difference).count("1")
     return correct
+
+
+# wake outputs
+
+WAKE_BITS = 6     # hit, hit_addr[3:0], multi
+
+
+def wake_outputs(flags):
+    """hit, hit_addr and multi that a flag word must give: the lowest matching word, 0 when none."""
+    flags = _word(flags, "flags")
+    if flags == 0:
+        return 0, 0, 0
+    lowest = (flags & -flags).bit_length() - 1
+    return 1, lowest, int(bin(flags).count("1") > 1)
+
+
+def wake_word(hit, address, multi):
+    """The six wake outputs packed as hit, hit_addr[3:0] and multi from bit 0 up."""
+    for value, what, top in ((hit, "hit", 1), (address, "hit_addr", 15), (multi, "multi", 1)):
+        if isinstance(value, (bool, np.bool_)) or not isinstance(value, (int, np.integer)) or not 0 <= value <= top:
+            raise MeasureError(f"{what} is not an integer from 0 to {top}: {value!r}")
+    return int(hit) | int(address) << 1 | int(multi) << 5
+
+
+def output_errors(observed, expected):
+    """Outputs that differ between two (flags, wake word) pairs: 16 flags and 6 wake outputs."""
+    try:
+        (flags_seen, wake_seen), (flags_wanted, wake_wanted) = observed, expected
+    except (TypeError, ValueError) as error:
+        raise MeasureError("observed and expected must be (flags, wake word) pairs") from error
+    errors = BITS - count_correct([flags_seen], [flags_wanted])
+    for what, value in (("observed wake word", wake_seen), ("expected wake word", wake_wanted)):
+        if isinstance(value, (bool, np.bool_)) or not isinstance(value, (int, np.integer)) or not 0 <= value < 1 << WAKE_BITS:
+            raise MeasureError(f"{what} is not a {WAKE_BITS}-bit word: {value!r}")
+    return errors + bin(int(wake_seen) ^ int(wake_wanted)).count("1")

@@ -1,5 +1,7 @@
 from pathlib import Path
 
+from centam import measure
+
 import numpy as np
 import pytest
 
@@ -378,3 +380,53 @@ def test_mean_over_garbled_wave_raises():
     v[50] = np.nan
     with pytest.raises(MeasureError):
         mean_over(t, v, (0.0, 10e-9))
+
+
+# wake outputs
+
+def test_wake_outputs_lowest_word_and_multi():
+    assert measure.wake_outputs(0) == (0, 0, 0)
+    assert measure.wake_outputs(1 << 9) == (1, 9, 0)
+    assert measure.wake_outputs((1 << 12) | (1 << 3)) == (1, 3, 1)
+    assert measure.wake_outputs((1 << 3) | (1 << 12)) == (1, 3, 1)
+    assert measure.wake_outputs(0x8000) == (1, 15, 0)
+
+
+def test_wake_outputs_rejects_a_garbled_word():
+    for bad in (-1, 1 << 16, 2.0, "5", True):
+        with pytest.raises(measure.MeasureError):
+            measure.wake_outputs(bad)
+
+
+def test_wake_word_packs_hit_address_and_multi():
+    assert measure.wake_word(1, 0, 0) == 0b000001
+    assert measure.wake_word(1, 9, 1) == 0b110011
+    assert measure.wake_word(0, 15, 0) == 0b011110
+    for bad in ((2, 0, 0), (1, 16, 0), (1, 0, -1), (1, 2.0, 0)):
+        with pytest.raises(measure.MeasureError):
+            measure.wake_word(*bad)
+
+
+def test_output_errors_counts_flags_and_wake_bits():
+    hit9 = measure.wake_word(1, 9, 0)
+    assert measure.output_errors((1 << 9, hit9), (1 << 9, hit9)) == 0
+    # a missing flag, hit low and hit_addr 0: one flag, hit, and hit_addr bits 0 and 3
+    assert measure.output_errors((0, 0), (1 << 9, hit9)) == 4
+    assert measure.output_errors((1 << 9, hit9), (0, 0)) == 4
+    with pytest.raises(measure.MeasureError):
+        measure.output_errors((0, 64), (0, 0))
+    with pytest.raises(measure.MeasureError):
+        measure.output_errors((0,), (0, 0))
+
+
+def test_settle_time_takes_the_last_wave_to_move():
+    t = np.linspace(0, 10e-9, 10001)
+    clk = np.where(t > 1e-9, 1.2, 0.0)
+    early = np.where(t > 2e-9, 1.2, 0.0)
+    late = np.where(t > 3.5e-9, 0.0, 1.2)
+    assert measure.settle_time(t, clk, [early, late], 0.5e-9, 8e-9, 1.2) == pytest.approx(2.5e-9, abs=2e-12)
+    assert measure.settle_time(t, clk, [late, early], 0.5e-9, 8e-9, 1.2) == pytest.approx(2.5e-9, abs=2e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(t, clk, [np.zeros_like(t)], 0.5e-9, 8e-9, 1.2)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(t, clk, [], 0.5e-9, 8e-9, 1.2)

@@ -71,7 +71,7 @@ C {lab_pin.sym} 910 200 0 0 {name=l36 lab=trim_d[3:0]}
 C {lab_pin.sym} 910 180 0 0 {name=l37 lab=ck}
 C {lab_pin.sym} 910 220 0 0 {name=l38 lab=vdd}
 C {lab_pin.sym} 1090 180 0 1 {name=l39 lab=t[3:0]}
-T {both high is idle} 40 330 0 0 0.15 0.15 {}
+T {both high is a clear, neither a search nor a write} 40 330 0 0 0.15 0.15 {}
 C {sg13g2_stdcells/sg13g2_nor2b_1.sym} 100 400 0 0 {name=xsop VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 40 380 0 0 {name=l40 lab=wq}
 C {lab_pin.sym} 40 420 0 0 {name=l41 lab=sq}
@@ -116,6 +116,19 @@ T {16 bit-line drivers and the word-line gates} 240 550 0 0 0.15 0.15 {}
 C {sg13g2_stdcells/sg13g2_buf_4.sym} 300 600 0 0 {name=xwenb VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 260 600 0 0 {name=l65 lab=weni}
 C {lab_pin.sym} 340 600 0 1 {name=l66 lab=wen}
+T {clear: search and write high together, for the same window as wen} 640 530 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 700 600 0 0 {name=xcop VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 640 580 0 0 {name=l1001 lab=sq}
+C {lab_pin.sym} 640 620 0 0 {name=l1002 lab=wq}
+C {lab_pin.sym} 760 600 0 1 {name=l1003 lab=cop}
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 900 600 0 0 {name=xclr VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 840 580 0 0 {name=l1004 lab=ckp}
+C {lab_pin.sym} 840 620 0 0 {name=l1005 lab=cop}
+C {lab_pin.sym} 960 600 0 1 {name=l1006 lab=clri}
+T {16 valid-bit clears, 16 flag resets and 130 um} 1040 550 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_buf_4.sym} 1100 600 0 0 {name=xclrb VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 1060 600 0 0 {name=l1007 lab=clri}
+C {lab_pin.sym} 1140 600 0 1 {name=l1008 lab=clr}
 C {ipin.sym} 2000 -300 0 0 {name=p1 lab=clk}
 C {ipin.sym} 2000 -270 0 0 {name=p2 lab=search}
 C {ipin.sym} 2000 -240 0 0 {name=p3 lab=write}
@@ -128,5 +141,6 @@ C {opin.sym} 2000 -60 0 0 {name=p9 lab=se_en}
 C {opin.sym} 2000 -30 0 0 {name=p10 lab=wen}
 C {opin.sym} 2000 0 0 0 {name=p11 lab=a[3:0]}
 C {opin.sym} 2000 30 0 0 {name=p12 lab=t[3:0]}
+C {opin.sym} 2000 120 0 0 {name=p15 lab=clr}
 C {iopin.sym} 2000 60 0 0 {name=p13 lab=vdd}
 C {iopin.sym} 2000 90 0 0 {name=p14 lab=vss}

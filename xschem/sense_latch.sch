@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {sense latch: precharge, inverter trip point, se rising-edge capture, flag buffer} 0 -700 0 0 0.3 0.3 {}
+T {sense latch: precharge, inverter trip point, se rising-edge capture, flag reset, flag buffer} 0 -700 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -500 0 0 {name=MPRE l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -530 0 1 {name=p1 lab=vdd}
 C {lab_pin.sym} 180 -500 0 0 {name=p2 lab=pre_b}
@@ -136,9 +136,23 @@ C {lab_pin.sym} 2020 310 0 1 {name=p91 lab=vss}
 C {lab_pin.sym} 2020 280 0 1 {name=p92 lab=vss}
 T {flag buffer, P 2u / N 1u: drives an sg13g2_buf_2 input} 1800 100 0 0 0.15 0.15 {}
 T {and 20 fF} 1800 120 0 0 0.15 0.15 {}
+T {flag resets, 0.3u each: overpower the slave keeper's two 0.15u PMOS; clr in a clear cycle, frst from sleep} 0 450 0 0 0.15 0.15 {}
+T {until the first search's sen, both while se is low so they never fight a capture} 0 470 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 560 0 0 {name=MRC l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 530 0 1 {name=l1001 lab=b}
+C {lab_pin.sym} 180 560 0 0 {name=l1002 lab=clr}
+C {lab_pin.sym} 220 590 0 1 {name=l1003 lab=vss}
+C {lab_pin.sym} 220 560 0 1 {name=l1004 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 560 0 0 {name=MRS l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 530 0 1 {name=l1005 lab=b}
+C {lab_pin.sym} 380 560 0 0 {name=l1006 lab=frst}
+C {lab_pin.sym} 420 590 0 1 {name=l1007 lab=vss}
+C {lab_pin.sym} 420 560 0 1 {name=l1008 lab=vss}
 C {iopin.sym} 2600 -520 0 0 {name=p93 lab=ml}
 C {ipin.sym} 2600 -490 0 0 {name=p94 lab=pre_b}
 C {ipin.sym} 2600 -460 0 0 {name=p95 lab=se}
 C {opin.sym} 2600 -430 0 0 {name=p96 lab=match}
+C {ipin.sym} 2600 -340 0 0 {name=p99 lab=clr}
+C {ipin.sym} 2600 -310 0 0 {name=p100 lab=frst}
 C {iopin.sym} 2600 -400 0 0 {name=p97 lab=vdd}
 C {iopin.sym} 2600 -370 0 0 {name=p98 lab=vss}

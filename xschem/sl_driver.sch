@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {search-line driver: input latch bit, sl = q and sen, slb = not q and sen} 0 -420 0 0 0.3 0.3 {}
+T {search-line driver: input latch bits for din and mask, sl = q and sen, slb = not q and sen, both low when masked} 0 -420 0 0 0.3 0.3 {}
 T {input delay, long gates: holds din past the latch's own clock inverters at every corner} 40 -270 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -200 0 0 {name=MDA1P l=0.8u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -230 0 1 {name=l1 lab=vdd}
@@ -101,21 +101,21 @@ C {lab_pin.sym} 1720 -30 0 1 {name=l69 lab=q}
 C {lab_pin.sym} 1680 0 0 0 {name=l70 lab=mb}
 C {lab_pin.sym} 1720 30 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 1720 0 0 1 {name=l72 lab=vss}
-T {complement for slb} 40 130 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 200 0 0 {name=MQBP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {masked complement for slb, NOR of q and mq, P 1.2u series / N 0.3u: settles in restore, off the sen path} 40 130 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 200 0 0 {name=MQBP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 170 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 80 200 0 0 {name=l74 lab=q}
-C {lab_pin.sym} 120 230 0 1 {name=l75 lab=qb}
+C {lab_pin.sym} 120 230 0 1 {name=l75 lab=qbp}
 C {lab_pin.sym} 120 200 0 1 {name=l76 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=MQBN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 170 0 1 {name=l77 lab=qb}
 C {lab_pin.sym} 280 200 0 0 {name=l78 lab=q}
 C {lab_pin.sym} 320 230 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 320 200 0 1 {name=l80 lab=vss}
-T {NAND of q and sen, sized to drive the output stage} 440 130 0 0 0.15 0.15 {}
+T {NAND of qs and sen, sized to drive the output stage} 440 130 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 200 0 0 {name=MA1P l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 170 0 1 {name=l81 lab=vdd}
-C {lab_pin.sym} 480 200 0 0 {name=l82 lab=q}
+C {lab_pin.sym} 480 200 0 0 {name=l82 lab=qs}
 C {lab_pin.sym} 520 230 0 1 {name=l83 lab=sln}
 C {lab_pin.sym} 520 200 0 1 {name=l84 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 200 0 0 {name=MA2P l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -125,7 +125,7 @@ C {lab_pin.sym} 720 230 0 1 {name=l87 lab=sln}
 C {lab_pin.sym} 720 200 0 1 {name=l88 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=MA1N l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 170 0 1 {name=l89 lab=sln}
-C {lab_pin.sym} 880 200 0 0 {name=l90 lab=q}
+C {lab_pin.sym} 880 200 0 0 {name=l90 lab=qs}
 C {lab_pin.sym} 920 230 0 1 {name=l91 lab=a1}
 C {lab_pin.sym} 920 200 0 1 {name=l92 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 200 0 0 {name=MA2N l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -174,7 +174,111 @@ C {lab_pin.sym} 920 370 0 1 {name=l125 lab=slb}
 C {lab_pin.sym} 880 400 0 0 {name=l126 lab=slbn}
 C {lab_pin.sym} 920 430 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 920 400 0 1 {name=l128 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 600 0 0 {name=MQBP2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 570 0 1 {name=l1001 lab=qbp}
+C {lab_pin.sym} 80 600 0 0 {name=l1002 lab=mq}
+C {lab_pin.sym} 120 630 0 1 {name=l1003 lab=qb}
+C {lab_pin.sym} 120 600 0 1 {name=l1004 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=MQBN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 570 0 1 {name=l1005 lab=qb}
+C {lab_pin.sym} 280 600 0 0 {name=l1006 lab=mq}
+C {lab_pin.sym} 320 630 0 1 {name=l1007 lab=vss}
+C {lab_pin.sym} 320 600 0 1 {name=l1008 lab=vss}
+T {sl data, NOR of mb and mq: q unless masked} 440 530 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 600 0 0 {name=MQSP1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 570 0 1 {name=l1009 lab=vdd}
+C {lab_pin.sym} 480 600 0 0 {name=l1010 lab=mb}
+C {lab_pin.sym} 520 630 0 1 {name=l1011 lab=qsp}
+C {lab_pin.sym} 520 600 0 1 {name=l1012 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 600 0 0 {name=MQSP2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 570 0 1 {name=l1013 lab=qsp}
+C {lab_pin.sym} 680 600 0 0 {name=l1014 lab=mq}
+C {lab_pin.sym} 720 630 0 1 {name=l1015 lab=qs}
+C {lab_pin.sym} 720 600 0 1 {name=l1016 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=MQSN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 570 0 1 {name=l1017 lab=qs}
+C {lab_pin.sym} 880 600 0 0 {name=l1018 lab=mb}
+C {lab_pin.sym} 920 630 0 1 {name=l1019 lab=vss}
+C {lab_pin.sym} 920 600 0 1 {name=l1020 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 600 0 0 {name=MQSN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 570 0 1 {name=l1021 lab=qs}
+C {lab_pin.sym} 1080 600 0 0 {name=l1022 lab=mq}
+C {lab_pin.sym} 1120 630 0 1 {name=l1023 lab=vss}
+C {lab_pin.sym} 1120 600 0 1 {name=l1024 lab=vss}
+T {mask bit: the same input delay and latch as din, so its setup and hold at the pin are din's} 40 730 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 800 0 0 {name=MKA1P l=0.8u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 770 0 1 {name=l1025 lab=vdd}
+C {lab_pin.sym} 80 800 0 0 {name=l1026 lab=mask}
+C {lab_pin.sym} 120 830 0 1 {name=l1027 lab=kd1}
+C {lab_pin.sym} 120 800 0 1 {name=l1028 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 800 0 0 {name=MKA1N l=0.8u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 770 0 1 {name=l1029 lab=kd1}
+C {lab_pin.sym} 280 800 0 0 {name=l1030 lab=mask}
+C {lab_pin.sym} 320 830 0 1 {name=l1031 lab=vss}
+C {lab_pin.sym} 320 800 0 1 {name=l1032 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 800 0 0 {name=MKA2P l=0.8u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 770 0 1 {name=l1033 lab=vdd}
+C {lab_pin.sym} 480 800 0 0 {name=l1034 lab=kd1}
+C {lab_pin.sym} 520 830 0 1 {name=l1035 lab=kd}
+C {lab_pin.sym} 520 800 0 1 {name=l1036 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 800 0 0 {name=MKA2N l=0.8u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 770 0 1 {name=l1037 lab=kd}
+C {lab_pin.sym} 680 800 0 0 {name=l1038 lab=kd1}
+C {lab_pin.sym} 720 830 0 1 {name=l1039 lab=vss}
+C {lab_pin.sym} 720 800 0 1 {name=l1040 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 800 0 0 {name=MKT1N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 770 0 1 {name=l1041 lab=kd}
+C {lab_pin.sym} 880 800 0 0 {name=l1042 lab=clkb}
+C {lab_pin.sym} 920 830 0 1 {name=l1043 lab=k}
+C {lab_pin.sym} 920 800 0 1 {name=l1044 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 800 0 0 {name=MKT1P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 770 0 1 {name=l1045 lab=kd}
+C {lab_pin.sym} 1080 800 0 0 {name=l1046 lab=clki}
+C {lab_pin.sym} 1120 830 0 1 {name=l1047 lab=k}
+C {lab_pin.sym} 1120 800 0 1 {name=l1048 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 800 0 0 {name=MKI1P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 770 0 1 {name=l1049 lab=vdd}
+C {lab_pin.sym} 1280 800 0 0 {name=l1050 lab=k}
+C {lab_pin.sym} 1320 830 0 1 {name=l1051 lab=kb}
+C {lab_pin.sym} 1320 800 0 1 {name=l1052 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 800 0 0 {name=MKI1N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 770 0 1 {name=l1053 lab=kb}
+C {lab_pin.sym} 1480 800 0 0 {name=l1054 lab=k}
+C {lab_pin.sym} 1520 830 0 1 {name=l1055 lab=vss}
+C {lab_pin.sym} 1520 800 0 1 {name=l1056 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 800 0 0 {name=MKF1P l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 770 0 1 {name=l1057 lab=vdd}
+C {lab_pin.sym} 1680 800 0 0 {name=l1058 lab=kb}
+C {lab_pin.sym} 1720 830 0 1 {name=l1059 lab=kf}
+C {lab_pin.sym} 1720 800 0 1 {name=l1060 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1000 0 0 {name=MKF1N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 970 0 1 {name=l1061 lab=kf}
+C {lab_pin.sym} 80 1000 0 0 {name=l1062 lab=kb}
+C {lab_pin.sym} 120 1030 0 1 {name=l1063 lab=vss}
+C {lab_pin.sym} 120 1000 0 1 {name=l1064 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1000 0 0 {name=MKT2N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 970 0 1 {name=l1065 lab=kf}
+C {lab_pin.sym} 280 1000 0 0 {name=l1066 lab=clki}
+C {lab_pin.sym} 320 1030 0 1 {name=l1067 lab=k}
+C {lab_pin.sym} 320 1000 0 1 {name=l1068 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 1000 0 0 {name=MKT2P l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 970 0 1 {name=l1069 lab=kf}
+C {lab_pin.sym} 480 1000 0 0 {name=l1070 lab=clkb}
+C {lab_pin.sym} 520 1030 0 1 {name=l1071 lab=k}
+C {lab_pin.sym} 520 1000 0 1 {name=l1072 lab=vdd}
+T {mq, minimum: two NOR inputs} 640 930 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 1000 0 0 {name=MKI2P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 970 0 1 {name=l1073 lab=vdd}
+C {lab_pin.sym} 680 1000 0 0 {name=l1074 lab=kb}
+C {lab_pin.sym} 720 1030 0 1 {name=l1075 lab=mq}
+C {lab_pin.sym} 720 1000 0 1 {name=l1076 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1000 0 0 {name=MKI2N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 970 0 1 {name=l1077 lab=mq}
+C {lab_pin.sym} 880 1000 0 0 {name=l1078 lab=kb}
+C {lab_pin.sym} 920 1030 0 1 {name=l1079 lab=vss}
+C {lab_pin.sym} 920 1000 0 1 {name=l1080 lab=vss}
 C {ipin.sym} 2000 -300 0 0 {name=p1 lab=din}
+C {ipin.sym} 2000 -330 0 0 {name=p9 lab=mask}
 C {ipin.sym} 2000 -270 0 0 {name=p2 lab=clk}
 C {ipin.sym} 2000 -240 0 0 {name=p3 lab=sen}
 C {opin.sym} 2000 -210 0 0 {name=p4 lab=q}

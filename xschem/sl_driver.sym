@@ -7,33 +7,36 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -60 -60 60 -60 {}
-L 4 60 -60 60 60 {}
-L 4 60 60 -60 60 {}
-L 4 -60 60 -60 -60 {}
-B 5 -82.5 -42.5 -77.5 -37.5 {name=din dir=in}
-L 4 -80 -40 -60 -40 {}
-T {din} -55 -44 0 0 0.15 0.15 {}
-B 5 -82.5 -22.5 -77.5 -17.5 {name=clk dir=in}
-L 4 -80 -20 -60 -20 {}
-T {clk} -55 -24 0 0 0.15 0.15 {}
-B 5 -82.5 -2.5 -77.5 2.5 {name=sen dir=in}
-L 4 -80 0 -60 0 {}
-T {sen} -55 -4 0 0 0.15 0.15 {}
-B 5 77.5 -42.5 82.5 -37.5 {name=q dir=out}
-L 4 80 -40 60 -40 {}
-T {q} 55 -44 0 1 0.15 0.15 {}
-B 5 77.5 -22.5 82.5 -17.5 {name=sl dir=out}
-L 4 80 -20 60 -20 {}
-T {sl} 55 -24 0 1 0.15 0.15 {}
-B 5 77.5 -2.5 82.5 2.5 {name=slb dir=out}
-L 4 80 0 60 0 {}
-T {slb} 55 -4 0 1 0.15 0.15 {}
-B 5 77.5 17.5 82.5 22.5 {name=vdd dir=inout}
-L 4 80 20 60 20 {}
-T {vdd} 55 16 0 1 0.15 0.15 {}
-B 5 77.5 37.5 82.5 42.5 {name=vss dir=inout}
-L 4 80 40 60 40 {}
-T {vss} 55 36 0 1 0.15 0.15 {}
+L 4 -60 -70 60 -70 {}
+L 4 60 -70 60 70 {}
+L 4 60 70 -60 70 {}
+L 4 -60 70 -60 -70 {}
+B 5 -82.5 -52.5 -77.5 -47.5 {name=din dir=in}
+L 4 -80 -50 -60 -50 {}
+T {din} -55 -54 0 0 0.15 0.15 {}
+B 5 -82.5 -32.5 -77.5 -27.5 {name=mask dir=in}
+L 4 -80 -30 -60 -30 {}
+T {mask} -55 -34 0 0 0.15 0.15 {}
+B 5 -82.5 -12.5 -77.5 -7.5 {name=clk dir=in}
+L 4 -80 -10 -60 -10 {}
+T {clk} -55 -14 0 0 0.15 0.15 {}
+B 5 -82.5 7.5 -77.5 12.5 {name=sen dir=in}
+L 4 -80 10 -60 10 {}
+T {sen} -55 6 0 0 0.15 0.15 {}
+B 5 77.5 -52.5 82.5 -47.5 {name=q dir=out}
+L 4 80 -50 60 -50 {}
+T {q} 55 -54 0 1 0.15 0.15 {}
+B 5 77.5 -32.5 82.5 -27.5 {name=sl dir=out}
+L 4 80 -30 60 -30 {}
+T {sl} 55 -34 0 1 0.15 0.15 {}
+B 5 77.5 -12.5 82.5 -7.5 {name=slb dir=out}
+L 4 80 -10 60 -10 {}
+T {slb} 55 -14 0 1 0.15 0.15 {}
+B 5 77.5 7.5 82.5 12.5 {name=vdd dir=inout}
+L 4 80 10 60 10 {}
+T {vdd} 55 6 0 1 0.15 0.15 {}
+B 5 77.5 27.5 82.5 32.5 {name=vss dir=inout}
+L 4 80 30 60 30 {}
+T {vss} 55 26 0 1 0.15 0.15 {}
 T {@symname} 0 -5 0 0 0.2 0.2 {hcenter=true}
-T {@name} 0 -75 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 -85 0 0 0.2 0.2 {hcenter=true}

@@ -27,3 +27,13 @@ C {iopin.sym} 2000 -270 0 0 {name=p31 lab=pre_b}
 C {iopin.sym} 2000 -240 0 0 {name=p32 lab=sen}
 C {iopin.sym} 2000 -210 0 0 {name=p33 lab=wen}
 C {iopin.sym} 2000 -180 0 0 {name=p34 lab=vss}
+T {clr: 16 valid bits and 16 latches, 130 um} 440 -70 0 0 0.15 0.15 {}
+C {capa.sym} 500 0 0 0 {name=cclr m=1 value=26f}
+C {lab_pin.sym} 500 -30 0 1 {name=l900 lab=clr}
+C {lab_pin.sym} 500 30 0 1 {name=l901 lab=vss}
+T {frst: 16 latches, 130 um} 640 -70 0 0 0.15 0.15 {}
+C {capa.sym} 700 0 0 0 {name=cfrst m=1 value=26f}
+C {lab_pin.sym} 700 -30 0 1 {name=l902 lab=frst}
+C {lab_pin.sym} 700 30 0 1 {name=l903 lab=vss}
+C {iopin.sym} 2000 -150 0 0 {name=p35 lab=clr}
+C {iopin.sym} 2000 -120 0 0 {name=p36 lab=frst}
