@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
-"""function bench: 16 writes, 32 searches at 100 MHz at the controller's code."""
+"""function bench: 16 writes over the complement of each word, 32 searches at 100 MHz at the controller's code."""
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from centam.harness import (Cycle, Run, KEY, WORDS, PERIOD, FIRST_EDGE, bench, corner, flags, hits, log, report,
+from centam.harness import (Cycle, Run, BITS, KEY, WORDS, PERIOD, FIRST_EDGE, bench, corner, flags, hits, log, report,
                             sample_time, simulate, trimmed_code)
 from centam import measure
 
@@ -12,6 +12,11 @@ from centam import measure
 PATTERN = [0x1e7e, 0x51c9, 0x80a4, 0xf38b, 0x8306, 0xa5ae, 0xdc28, 0xf3f4,
            0x1a46, 0xe255, 0x3929, 0xe512, 0x99dd, 0x9f19, 0x8e7a, 0x6bad]
 HOLD_NS = 50
+
+
+def held():
+    """The core starts at the complement of the pattern, so every write flips all 16 bits of its word."""
+    return [word ^ ((1 << BITS) - 1) for word in PATTERN]
 
 
 def sequence():
@@ -29,7 +34,7 @@ def main():
     cycles = sequence()
     # The figures are counts, so reltol 1e-3 is enough. The step is held to 0.1 ns so that restore is
     # never crossed in 0.25 ns steps, where ss once aborted at this tolerance.
-    run = Run(cycles=cycles, code=code, clock_high_after=len(cycles) - 1, clock_high_ns=HOLD_NS,
+    run = Run(cycles=cycles, code=code, words=held(), clock_high_after=len(cycles) - 1, clock_high_ns=HOLD_NS,
               saves=["xdut.se"], reltol="1e-3", max_step_ns=0.1)
     result = simulate(run, here.folder / "function")
 

@@ -401,3 +401,61 @@ def count_correct(observed, expected):
         difference = _word(seen, f"observed[{index}]") ^ _word(wanted, f"expected[{index}]")
         correct += BITS - bin(difference).count("1")
     return correct
+
+
+# storage cells
+
+def cell_bit(q, qb, vdd):
+    """A cell's stored bit from its q and qb levels, or None when they are not at opposite logic levels."""
+    q = _number(q, "q")
+    qb = _number(qb, "qb")
+    vdd = _vdd(vdd)
+    if q > 0.7 * vdd and qb < 0.3 * vdd:
+        return 1
+    if q < 0.3 * vdd and qb > 0.7 * vdd:
+        return 0
+    return None
+
+
+def cell_states(wave, node):
+    """The (q, qb) waveforms of every array cell by (row, col); node(row, col, name) names their columns."""
+    states = {}
+    for row in range(WORDS):
+        for col in range(BITS):
+            pair = []
+            for name in ("q", "qb"):
+                column = node(row, col, name)
+                if column not in wave:
+                    raise MeasureError(f"no waveform of {column}")
+                pair.append(wave[column])
+            states[(row, col)] = tuple(pair)
+    return states
+
+
+def wrong_cells(t, states, expected, when, vdd):
+    """The (row, col) of every cell whose bit at time when is not that of expected[row].
+
+    A cell whose q and qb are not at opposite levels is wrong, whatever it should hold.
+    """
+    expected = [_word(word, f"expected[{row}]") for row, word in enumerate(_sixteen(expected, "expected"))]
+    cells = {(row, col) for row in range(WORDS) for col in range(BITS)}
+    if set(states) != cells:
+        raise MeasureError(f"states cover {len(set(states) & cells)} of the {len(cells)} cells "
+                           f"and {len(set(states) - cells)} others")
+    wrong = []
+    for row, col in sorted(cells):
+        q, qb = states[(row, col)]
+        bit = cell_bit(value_at(t, q, when), value_at(t, qb, when), vdd)
+        if bit != (expected[row] >> col) & 1:
+            wrong.append((row, col))
+    return wrong
+
+
+def flip_time(t, q, qb, bit, vdd, after, before=None):
+    """When a cell that is written bit has flipped: the later of q and qb crossing half supply towards it."""
+    if bit not in (0, 1) or isinstance(bit, (bool, np.bool_)):
+        raise MeasureError(f"bit must be 0 or 1, not {bit!r}")
+    vdd = _vdd(vdd)
+    towards, away = ("rise", "fall") if bit else ("fall", "rise")
+    return max(first_crossing(t, q, vdd / 2, towards, after, before),
+               first_crossing(t, qb, vdd / 2, away, after, before))

@@ -43,8 +43,10 @@ process corner.
 | ss_fast_passives | 1380.8 ps | 84.5 to 98.4 ps | 1 (4) | 0 wrong | 2.156 ns | 487.7 mV | 540.0 mV | 583.0 ps | 0 |
 | ff_slow_passives | 618.7 ps | 39.1 to 42.5 ps | 1 (4) | 0 wrong | 0.930 ns | 584.2 mV | 561.8 mV | 239.2 ps | 0 |
 
-The sense figures are the worse of two mismatch samples. The write bench writes two words whose
-every bit flips and then searches the new and the old words.
+The sense figures are the worse of two mismatch samples. The write column comes from an earlier
+write bench, which wrote two words whose every bit flipped and then searched the new and the old
+words. The bench now writes four words over their complements and reads every cell's q and qb at
+the end (write.wrong_bits), and the crossings have not been run with it yet.
 
 Every block worked at every crossing. The search time, both margins, se slack and the wrong-flag
 count meet the specification's limits there, and the trim passed at code 1 and fused code 4 in every

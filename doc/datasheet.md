@@ -169,7 +169,8 @@ the detector's trip point, and match[0] falls behind se.
 
 The function bench writes sixteen words and searches each of them, then runs an idle cycle and a
 write and searches sixteen one-bit misses, one per column, all at 100 MHz and the controller's
-code. After the last search clk is held high for 50 ns. The flags are checked after every search,
+code. The core starts holding the complement of every word, so each of the sixteen writes flips all
+sixteen bits of its word. After the last search clk is held high for 50 ns. The flags are checked after every search,
 and checked for not moving after every later write, the idle cycle and the clock hold.
 
 <!-- generated: function -->
@@ -180,6 +181,27 @@ Function bench in run G, clean-clone CI at d6fb219, at tt, ss, ff, sf and fs. Ne
 | correct flags | 512 | 512 | 512 | 512 | 512 |
 | flags moved by a write, an idle cycle or clk held high | 0 | 0 | 0 | 0 | 0 |
 <!-- end: function -->
+
+### Writing
+
+The write bench starts with four rows holding the complement of what is then written to them, so
+every written bit flips, and every column is written both ways, each write opposite to the one
+before. The code stays at 0 because nothing is searched.
+
+| cycle | row | held | written |
+|---|---|---|---|
+| 1 | 0 | ffff | 0000 |
+| 2 | 15 | 0000 | ffff |
+| 3 | 5 | c3a5 | 3c5a |
+| 4 | 10 | 3c5a | c3a5 |
+
+The other twelve rows hold distinct words and are not written. At the end of the last write cycle
+the bench reads q and qb of every cell of the extracted core and counts the cells that do not hold
+their expected bit with q and qb at opposite logic levels (above 0.7 vdd and below 0.3 vdd). The
+write is slowest at ss, where the last bit of a word flipped 236.5 ps after its word line rose,
+against 182.7 ps at sf, 143.6 ps at tt, 106.8 ps at fs and 98.0 ps at ff. With five mismatch
+samples at ss no cell was wrong, the slowest flip took 260.4 ps, and at least 4582.9 ps of the
+word-line pulse was left after it.
 
 ### Sensing margins
 
