@@ -344,6 +344,17 @@ cost fixes below (commit d6fb219).
        side by side.
      - CI wall time
      - run G, in the README
+   * - No bench flipped held data
+     - The function bench wrote into cells that had no initial state, so a cell whose access
+       device loses to its pull-up against held data would still pass. The access device is
+       0.3 um wide against a 0.15 um pull-up.
+     - medium
+     - The function bench starts the core at the complement of its words, and the write bench
+       writes four words over their complements and reads every cell's q and qb at the end
+       (row write_flips, at ss, where the flip is slowest).
+     - write bench at ss with 5 mismatch samples; function bench at every corner
+     - `signoff sim` on 2026-12-23: write_flips 0 wrong bits in all 5 samples at ss; function
+       512 flags and no hold error at sf and ss
    * - The compare stack's current read at a metastable cell (found on the way)
      - The dc run of one cell left its storage at mid-rail with the word line low, and both
        stacks conducted half: 12.7 uA at tt against 96.9 uA.
