@@ -23,6 +23,12 @@ def _logical_lines(text):
         line = raw.strip()
         if not line:
             continue
+        # xschem continues a long PININFO comment on lines that start with '*+'
+        if line.startswith("*+"):
+            if not lines or not lines[-1].upper().startswith("*.PININFO"):
+                raise NetlistError(f"comment continuation that follows no PININFO line: {raw!r}")
+            lines[-1] += " " + line[2:].strip()
+            continue
         if line.startswith("+"):
             if last is None:
                 raise NetlistError(f"continuation with nothing to continue: {raw!r}")

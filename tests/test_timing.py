@@ -198,3 +198,12 @@ def test_worst_of_garbled_values_fails(values):
 def test_continuation_after_a_comment_line():
     text = CELLS.replace("+ vdd vss", "* supplies last\n+ vdd vss")
     assert subckt(text, "sl_driver").ports[-2:] == ["vdd", "vss"]
+
+
+def test_pininfo_continued_on_a_comment_line():
+    text = CELLS.replace("*.PININFO din:I", "*.PININFO\n*+ din:I")
+    cell = subckt(text, "sl_driver")
+    assert cell.directions["din"] == "I"
+    assert cell.directions == subckt(CELLS, "sl_driver").directions
+    with pytest.raises(NetlistError):
+        subckt("*+ din:I\n" + CELLS, "sl_driver")
