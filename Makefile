@@ -1,7 +1,7 @@
 # CENTAM build and checks
 
 BLOCKS := cam_cell replica_cell cam_core sense_latch sl_driver bl_driver wl_decoder \
-          trim_bank se_gen control wire_loads centam
+          trim_bank se_gen control wire_loads hit_encoder centam
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
 PYTHON ?= python3
