@@ -58,7 +58,7 @@ the replica row, next to the always-miss cell, so rml needs no tap.
 | trim_bank | xschem/trim_bank.sch | 15 unit cap_cmim on rml, groups of 1, 2, 4, 8, each with a PMOS that holds its bottom plate at vdd when selected |
 | se_gen | xschem/se_gen.sch | rml precharge, detector copied from the sense latch's input inverter, se driver gated by se_en |
 | control | xschem/control.sch | input delays and latches for the operation, address and trim, phase logic |
-| hit_encoder | xschem/hit_encoder.sch | hit, lowest matching address and multi from the sixteen flags, a tree of kit cells |
+| hit_encoder | xschem/hit_encoder.sch | hit, lowest matching address and multi from the sixteen flags, four inverting gates deep (kit cells and drawn complex gates) |
 | wire_loads | xschem/wire_loads.sch | estimated wire capacitance outside the drawn core (se, pre_b, sen, wen) |
 | centam | xschem/centam.sch | the macro top, every block by repeated instances |
 | trim_controller | rtl/trim_controller.sv | writes the trim pattern, steps the code, fuses pass + 3 |
