@@ -28,11 +28,32 @@ The logic was checked against all 65536 flag words before simulation.
 |---|---|---|---|---|---|
 | tt, before | 598.5 | 636.0 | 573.3 | 636.0 | 0 |
 | ss, before | 964.5 | 1028.6 | 923.6 | 1028.6 | 0 |
-| tt, now | 420.1 | 528.4 | 466.3 | 528.4 | 0 |
-| ss, now | 649.6 | 807.0 | 727.2 | 807.0 | 0 |
+| tt, first pass | 420.1 | 528.4 | 466.3 | 528.4 | 0 |
+| ss, first pass | 649.6 | 807.0 | 727.2 | 807.0 | 0 |
 
-This is still double the 400 ps allowed at ss. The worst case is now flag 15 rising alone, read on hit_addr[0], whose pin gate pulls up through three PMOS in series (any8_0, any4_2, odd4_b3). A traced flag 0 edge at tt still costs about 100 ps a level, because the pair NOR carries five inputs (any4, two4, any8, upper8, odd8) and is fed by the flag's own slow edge.
+This was still double the 400 ps allowed at ss. The worst case was flag 15 rising alone, read on hit_addr[0], whose pin gate pulled up through three PMOS in series (any8_0, any4_2, odd4_b3). A traced flag 0 edge at tt still cost about 100 ps a level, because the pair NOR carried five inputs (any4, two4, any8, upper8, odd8) and was fed by the flag's own slow edge.
+
+## Second pass
+
+Traces at ss showed that the pair NOR was the slowest stage of all. Its 0.8u NMOS and 3.2u PMOS drove about 15u of gate, so it fell 150 to 240 ps after the flag. any8_0 drove all four address pin gates, and none8 (N 0.6u) drove both addr3 and multi. The changes were these:
+
+1. Each flag drives two small pair NORs and its inv_1. none2h (N 0.8u, P 1.8u) feeds the hit tree, any8_0 and the odd-upper-four gates, and none2a (N 0.8u, P 1.6u) feeds the rest. The flag sees 6.9u of gate instead of 5.9u.
+2. hit has a drawn tree of its own (none2h, any4h, none8h, hit), two loads at most per net.
+3. any8_0 was split. any8_0 (from none2h) feeds hit_addr[3] and hit_addr[2], and any8b_0 (from none2a) feeds hit_addr[1] and hit_addr[0].
+4. hit_addr[0] pulls up through two PMOS at most. The inner OR of each upper four moved into a level-3 gate, odd4x_b(k) = NOT(none2(2k-2) AND none2(2k-1) AND "lowest of four k is odd"), so the pin gate is NOT(odd4_b0 AND odd4_b1 AND (any8b_0 OR odd4_b2 AND odd4_b3)).
+5. The kit nand2_1 of any4 and the nand3_1 of upper8 were replaced by drawn gates, and the level-3 gates and pin drivers were sized for their loads.
+
+The logic was checked again against all 65536 flag words. Only inv_1 (flag inverters) and nand2_1 (pair any) are left from the kit.
+
+| corner | hit | hit_addr[0] | hit_addr[1] | hit_addr[2] | hit_addr[3] | multi | encode_delay_ps | encode_errors |
+|---|---|---|---|---|---|---|---|---|
+| tt, first pass | 420.1 | 528.4 | 393.1 | 440.4 | 432.1 | 466.3 | 528.4 | 0 |
+| ss, first pass | 649.6 | 807.0 | 622.0 | 696.6 | 687.9 | 727.2 | 807.0 | 0 |
+| tt, now | 337.6 | 459.8 | 438.1 | 428.6 | 410.1 | 448.2 | 459.8 | 0 |
+| ss, now | 533.2 | 718.4 | 701.9 | 684.2 | 652.5 | 706.4 | 718.4 | 0 |
+
+Delays are in ps. The worst case at ss is now flag 15 rising alone, read on hit_addr[0]. hit_addr[1] and multi are within 20 ps of it.
 
 ## Open
 
-The remaining delay is in the loads, not the level count. The next steps are a second pair NOR (or splitting none2 between the hit tree and the address logic) so that no early net carries more than two or three inputs, and a hit_addr[0] pin gate with at most two PMOS in series.
+The encoder still misses 600 ps at ss, and well more than the 400 ps of the wake time. Every stage costs 100 to 130 ps at ss even at a fanout near three, and the first stage costs about 100 ps alone because the flag edge is slow. Further sizing moved the worst by less than 10 ps either way (a wider hit tree, or a wider hit_addr[0] pull-down). The next gain has to come from the structure rather than the widths, with less gate load per flag or fewer gates between a flag and the address pins.
