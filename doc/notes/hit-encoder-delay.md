@@ -35,7 +35,7 @@ This was still double the 400 ps allowed at ss. The worst case was flag 15 risin
 
 ## Second pass
 
-Traces at ss showed that the pair NOR was the slowest stage of all. Its 0.8u NMOS and 3.2u PMOS drove about 15u of gate, so it fell 150 to 240 ps after the flag. any8_0 drove all four address pin gates, and none8 (N 0.6u) drove both addr3 and multi. The changes were these:
+The pair NOR drove about 15u of gate through a 0.8u NMOS, any8_0 drove all four address pin gates, and none8 (N 0.6u) drove both hit_addr[3] and multi. Splitting the pair NOR alone did little, because traces at ss showed each half falling 150 to 240 ps after the flag while its NMOS was 0.35 to 0.45u. The changes that held were these:
 
 1. Each flag drives two small pair NORs and its inv_1. none2h (N 0.8u, P 1.8u) feeds the hit tree, any8_0 and the odd-upper-four gates, and none2a (N 0.8u, P 1.6u) feeds the rest. The flag sees 6.9u of gate instead of 5.9u.
 2. hit has a drawn tree of its own (none2h, any4h, none8h, hit), two loads at most per net.
