@@ -42,6 +42,7 @@ The pair NOR drove about 15u of gate through a 0.8u NMOS, any8_0 drove all four 
 3. any8_0 was split. any8_0 (from none2h) feeds hit_addr[3] and hit_addr[2], and any8b_0 (from none2a) feeds hit_addr[1] and hit_addr[0].
 4. hit_addr[0] pulls up through two PMOS at most. The inner OR of each upper four moved into a level-3 gate, odd4x_b(k) = NOT(none2(2k-2) AND none2(2k-1) AND "lowest of four k is odd"), so the pin gate is NOT(odd4_b0 AND odd4_b1 AND (any8b_0 OR odd4_b2 AND odd4_b3)).
 5. The kit nand2_1 of any4 and the nand3_1 of upper8 were replaced by drawn gates, and the level-3 gates and pin drivers were sized for their loads.
+6. In the address pin gates the late input (the upper eight's signal) sits next to the output and any8_0 or any8b_0 next to the rail. The any8 input has settled by then, so the node between them is already charged. This took 30 ps off hit_addr[0] at ss.
 
 The logic was checked again against all 65536 flag words. Only inv_1 (flag inverters) and nand2_1 (pair any) are left from the kit.
 
@@ -49,11 +50,11 @@ The logic was checked again against all 65536 flag words. Only inv_1 (flag inver
 |---|---|---|---|---|---|---|---|---|
 | tt, first pass | 420.1 | 528.4 | 393.1 | 440.4 | 432.1 | 466.3 | 528.4 | 0 |
 | ss, first pass | 649.6 | 807.0 | 622.0 | 696.6 | 687.9 | 727.2 | 807.0 | 0 |
-| tt, now | 337.6 | 459.8 | 438.1 | 428.6 | 410.1 | 448.2 | 459.8 | 0 |
-| ss, now | 533.2 | 718.4 | 701.9 | 684.2 | 652.5 | 706.4 | 718.4 | 0 |
+| tt, now | 337.0 | 427.2 | 426.7 | 430.1 | 395.0 | 447.0 | 447.0 | 0 |
+| ss, now | 532.8 | 685.5 | 686.2 | 688.1 | 631.9 | 709.5 | 709.5 | 0 |
 
-Delays are in ps. The worst case at ss is now flag 15 rising alone, read on hit_addr[0]. hit_addr[1] and multi are within 20 ps of it.
+Delays are in ps. The worst case at ss is now flags 1, 2 and 3 falling while flag 14 rises, read on multi, and the three lower address bits are within 25 ps of it.
 
 ## Open
 
-The encoder still misses 600 ps at ss, and well more than the 400 ps of the wake time. Every stage costs 100 to 130 ps at ss even at a fanout near three, and the first stage costs about 100 ps alone because the flag edge is slow. Further sizing moved the worst by less than 10 ps either way (a wider hit tree, or a wider hit_addr[0] pull-down). The next gain has to come from the structure rather than the widths, with less gate load per flag or fewer gates between a flag and the address pins.
+The encoder still misses 600 ps at ss, and well more than the 400 ps of the wake time. Every stage costs 100 to 130 ps at ss even at a fanout near three, and the first stage costs about 100 ps alone because the flag edge is slow. Further sizing moved the worst by less than 20 ps either way (a wider hit tree, a wider hit_addr[0] pull-down, a drawn pair any, a wider multi pull-down). The next gain has to come from the structure rather than the widths, with less gate load per flag or fewer gates between a flag and the address pins.
