@@ -57,4 +57,4 @@ Delays are in ps. The worst case at ss is now flags 1, 2 and 3 falling while fla
 
 ## Open
 
-The encoder still misses 600 ps at ss, and well more than the 400 ps of the wake time. Every stage costs 100 to 130 ps at ss even at a fanout near three, and the first stage costs about 100 ps alone because the flag edge is slow. Further sizing moved the worst by less than 20 ps either way (a wider hit tree, a wider hit_addr[0] pull-down, a drawn pair any, a wider multi pull-down). The next gain has to come from the structure rather than the widths, with less gate load per flag or fewer gates between a flag and the address pins.
+The encoder still misses 600 ps at ss, and well more than the 400 ps of the wake time. Every stage costs 100 to 130 ps at ss even at a fanout near three, and the first stage costs about 100 ps alone because the flag edge is slow. Further sizing did not lower the worst. A wider hit tree, a wider hit_addr[0] pull-down, a drawn pair any and a wider multi pull-down each left it within 10 ps or raised it by up to 50 ps. The next gain has to come from the structure rather than the widths, with less gate load per flag or fewer gates between a flag and the address pins.
