@@ -40,7 +40,7 @@ The pair NOR drove about 15u of gate through a 0.8u NMOS, any8_0 drove all four 
 1. Each flag drives two small pair NORs and its inv_1. none2h (N 0.8u, P 1.8u) feeds the hit tree, any8_0 and the odd-upper-four gates, and none2a (N 0.8u, P 1.6u) feeds the rest. The flag sees 6.9u of gate instead of 5.9u.
 2. hit has a drawn tree of its own (none2h, any4h, none8h, hit), two loads at most per net.
 3. any8_0 was split. any8_0 (from none2h) feeds hit_addr[3] and hit_addr[2], and any8b_0 (from none2a) feeds hit_addr[1] and hit_addr[0].
-4. hit_addr[0] pulls up through two PMOS at most. The inner OR of each upper four moved into a level-3 gate, odd4x_b(k) = NOT(none2(2k-2) AND none2(2k-1) AND "lowest of four k is odd"), so the pin gate is NOT(odd4_b0 AND odd4_b1 AND (any8b_0 OR odd4_b2 AND odd4_b3)).
+4. hit_addr[0] pulls up through two PMOS at most. The inner OR of each upper four moved into its level-3 gate, so for k = 1 and 3 the net odd4_b(k) is NOT(none2(2k-2) AND none2(2k-1) AND "lowest of four k is odd") and the pin gate is NOT(odd4_b0 AND odd4_b1 AND (any8b_0 OR odd4_b2 AND odd4_b3)).
 5. The kit nand2_1 of any4 and the nand3_1 of upper8 were replaced by drawn gates, and the level-3 gates and pin drivers were sized for their loads.
 6. In the address pin gates the late input (the upper eight's signal) sits next to the output and any8_0 or any8b_0 next to the rail. The any8 input has settled by then, so the node between them is already charged. This took 30 ps off hit_addr[0] at ss.
 
