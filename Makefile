@@ -63,12 +63,10 @@ signoff: netlist layout
 # what CI runs
 check: netlist synth test signoff
 
-# writes and searches a pattern at typical, then times eight searches
+# a clear, four writes and six searches at typical, every output against the expected one
 demo: netlist layout
-	signoff sim signoff/centam.toml function --corner tt
-	@grep -h '^# search' build/signoff/centam.sim.function/spec/function/tt/command.log
-	signoff sim signoff/centam.toml search --corner tt
-	@grep -h '^# search' build/signoff/centam.sim.search/spec/search/tt/command.log
+	signoff sim demo/demo.toml demo --corner tt
+	@sed -n 's/^# //p' build/signoff/demo.sim.demo/spec/demo/tt/command.log
 
 # ---------------------------------------------------------------------------
 # drawn core: Magic layout, its sign-off configuration and the doc pictures

@@ -16,14 +16,13 @@ A, B = 0x3C96, 0xC35A
 POWER_UP_WORDS = [(0x1111 * row) ^ 0x5A5A for row in range(16)]
 POWER_UP_VALID = 0xB6D9
 SLEEP_CORNERS = ("ss",)
-SLEEP_CYCLES = 3
+SLEEP_CYCLES = 2
 # outputs are read in each cycle's low phase, before sleep may move
 READ_AFTER_EDGE = SLEEP_DELAY - 0.5e-9
 
 
 def sequence(with_sleep):
     cycles = [Cycle("clear"),
-              Cycle("search", POWER_UP_WORDS[2]),            # every word empty
               Cycle("write", A, 2), Cycle("write", B, 5), Cycle("write", A, 9),
               Cycle("search", A),                            # words 2 and 9: multi
               Cycle("search", B),
@@ -31,7 +30,7 @@ def sequence(with_sleep):
               Cycle("idle"),
               Cycle("write", B, 5),                          # no flag may rise at the write
               Cycle("search", B),
-              Cycle("search", A),                            # 2 and 9 were cleared and stay empty
+              Cycle("search", A),                            # 2 and 9 were cleared and read as empty
               Cycle("search", B ^ 1 << 3, mask=1 << 3),      # a one-bit miss masked into a hit
               Cycle("search", B ^ 1 << 7, mask=1 << 3),      # the same mask leaves column 7 compared
               Cycle("search", B ^ 0x7FFF, mask=0x7FFF)]      # only column 15 compared

@@ -8,7 +8,7 @@ bit. Because the replica tracks the array only to first order, its delay carries
 SystemVerilog trim controller finds once per die and drives to fuse pins.
 
 ```
-                 din[15:0] search write addr[3:0]      trim[3:0]
+          din[15:0] mask[14:0] search write addr[3:0]      trim[3:0]
                       |        |     |      |               |
    clk ---+-----> input latches + control ---------+   trim latch (open while clk low)
           |         |           |           |       |       |
@@ -19,10 +19,12 @@ SystemVerilog trim controller finds once per die and drives to fuse pins.
           |   | cam_core: 16 x 16 cam_cell      |   |       |
           |   |   + replica row (replica_cell)  |-- rml ----+--> se_gen ---------+
           |   +---------------------------------+     (gated by se_en)         | se
-          |         | ml[15:0]                                                 |
+          |         | ml[15:0]    valid_bit[15:0] (set by wl, cleared by clr)  |
           +--> sense_latch: precharge, trip inverter, capture on se rising <---+
-                    |
-               match[15:0]
+                    |              (flags reset by clr, and by frst after sleep)
+               match[15:0] --> hit_encoder --> hit, hit_addr[3:0], multi
+
+   sleep --> sleep_switch: vdd -> vddp header for the periphery, clamps, wake latch (frst)
 ```
 
 Every input passes a short delay into a latch that is open while clk is low, so the operation, key,
@@ -33,9 +35,19 @@ discharges its matchline through that bit's compare stack, and rml discharges th
 always-miss bit plus whatever trim capacitance the code switches in. se_gen fires se when rml has
 fallen, and each sense latch captures its matchline against its own input inverter's threshold. At
 the clk falling edge the search lines and se fall first, then, after a short restore delay, the
-precharge turns on and the input latches open. Flags change only at se rising, so they hold through
-restore, writes, idle cycles and a stopped clock. The inputs set after one edge are used in the
-evaluate that starts at the next, as with flip-flops.
+precharge turns on and the input latches open. Flags change only at se rising or at a clear, so they
+hold through restore, writes, idle cycles and a stopped clock. The inputs set after one edge are used
+in the evaluate that starts at the next, as with flip-flops.
+
+Four modes serve the radio. Each word has a valid bit, set by its write and cleared for all sixteen by
+a clear (search and write high together); an invalid word pulls its own matchline down through a
+seventeenth compare stack, so it reads as a miss at capture and never makes a flag rise. The valid
+bits power up unknown, so one clear must come first. The hit encoder turns the flags into hit, the
+lowest matching address and multi. mask[14:0] keeps a column's search lines low, so the column is left
+out of the search; column 15 is always compared, because the replica's always-miss bit hangs on its
+search lines. In sleep (clk stopped low, sleep high) a header switch cuts the periphery's supply vddp
+while the core, the valid bits and the sleep logic stay on vdd; word and search lines and every output
+are clamped low, and a wake latch holds the flags low until the first search after wake.
 
 The 16 x 16 array and the replica row (cam_core) are drawn in Magic by one script and simulated
 from their capacitance-only extraction in every macro bench; the other blocks are schematics with
@@ -51,15 +63,17 @@ the replica row, next to the always-miss cell, so rml needs no tap.
 | cam_cell | xschem/cam_cell.sch | 6T storage and two NOR compare stacks, data device next to ml |
 | replica_cell | xschem/replica_cell.sch | cam_cell's devices with the compare data gates on one pin |
 | cam_core | xschem/cam_core.sch, layout/cam_core.tcl | 16 x 16 cam_cell and the replica row (8 cells on rml), drawn at 4.2 x 3.6 um a cell with matchlines on Metal5 |
-| sense_latch | xschem/sense_latch.sch | ml precharge, trip inverter, capture on se rising, flag buffer |
-| sl_driver | xschem/sl_driver.sch | input delay and latch bit, sl = q and sen, slb = not q and sen |
+| sense_latch | xschem/sense_latch.sch | ml precharge, trip inverter, capture on se rising, flag resets (clr, frst), flag buffer |
+| valid_bit | xschem/valid_bit.sch | the word's valid bit on vdd, set by wl and cleared by clr, and the invalid word's compare stack on ml |
+| sleep_switch | xschem/sleep_switch.sch | periphery header (vdd to vddp), vddp discharge, clamps on word and search lines, clr, sen and the outputs, wake latch |
+| sl_driver | xschem/sl_driver.sch | input delays and latch bits for din and mask, sl = q and sen, slb = not q and sen, both low when masked |
 | bl_driver | xschem/bl_driver.sch | write driver, bit lines held high outside a write |
 | wl_decoder | xschem/wl_decoder.sch | 4-to-16 decoder from kit cells, gated by wen |
 | trim_bank | xschem/trim_bank.sch | 15 unit cap_cmim on rml, groups of 1, 2, 4, 8, each with a PMOS that holds its bottom plate at vdd when selected |
 | se_gen | xschem/se_gen.sch | rml precharge, detector copied from the sense latch's input inverter, se driver gated by se_en |
-| control | xschem/control.sch | input delays and latches for the operation, address and trim, phase logic |
+| control | xschem/control.sch | input delays and latches for the operation, address and trim, phase logic, clear |
 | hit_encoder | xschem/hit_encoder.sch | hit, lowest matching address and multi from the sixteen flags, four inverting gates deep (kit cells and drawn complex gates) |
-| wire_loads | xschem/wire_loads.sch | estimated wire capacitance outside the drawn core (se, pre_b, sen, wen) |
+| wire_loads | xschem/wire_loads.sch | estimated wire capacitance outside the drawn core (se, pre_b, sen, wen, clr, frst) |
 | centam | xschem/centam.sch | the macro top, every block by repeated instances |
 | trim_controller | rtl/trim_controller.sv | clears the valid bits, writes the trim pattern, steps the code, fuses pass + 3 |
 | centam_model | rtl/centam_model.sv | real-number model of search timing and miss margin, with the macro's pins |

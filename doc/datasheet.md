@@ -31,19 +31,27 @@ In run G, clean-clone CI at d6fb219, signoff's verdict is PASS. Missed: standby_
 | pin | direction | taken at | description |
 |---|---|---|---|
 | clk | input | | The rising edge closes the input latches and starts evaluate. clk low is restore. |
-| search | input | clk rising | Search din in this cycle. |
-| write | input | clk rising | Write din into word addr in this cycle. |
+| search | input | clk rising | Search din in this cycle (a clear when write is high too). |
+| write | input | clk rising | Write din into word addr in this cycle (a clear when search is high too). |
 | din[15:0] | input | clk rising | Search key or write data. |
+| mask[14:0] | input | clk rising | A high bit leaves its column out of the search. Column 15 is always compared. |
 | addr[3:0] | input | clk rising | Write address. |
 | trim[3:0] | input | clk rising | Replica delay code. It is driven from the trim fuses in use. |
-| match[15:0] | output | | match[i] is high when word i equals the key of the last search. |
+| sleep | input | level, clk low | Retention sleep: the periphery's supply is cut, the words and valid bits are kept. |
+| match[15:0] | output | | match[i] is high when word i is valid and equals the key of the last search outside the masked columns. |
+| hit | output | | At least one flag is high. This is the radio's wake signal. |
+| hit_addr[3:0] | output | | The lowest word whose flag is high, 0 when none. |
+| multi | output | | More than one flag is high. |
 | vdd | supply | | 1.08 to 1.32 V |
 | vss | ground | | |
 
-Every input passes a short delay into a latch that is open while clk is low, so the latches behave
-like flip-flops on the rising edge. The macro benches and the pins bench drive each input through an
-sg13g2_buf_1 (clk through an sg13g2_buf_4) from 50 ps edges, and the macro benches load each flag
-with an sg13g2_buf_2 input and 20 fF.
+Every input except sleep passes a short delay into a latch that is open while clk is low, so the
+latches behave like flip-flops on the rising edge. The macro benches and the pins bench drive each
+input through an sg13g2_buf_1 (clk through an sg13g2_buf_4) from 50 ps edges, and the macro benches
+load each flag, hit, hit_addr bit and multi with an sg13g2_buf_2 input and 20 fF.
+
+The sixteen valid bits power up unknown, so the first operation after power-up must be a clear. The
+trim controller issues one before it writes its pattern.
 
 ## Operating conditions
 
@@ -67,9 +75,9 @@ temperature and passives were run outside CI and are reported in doc/crossings.m
 | search | write | operation started at the clk rising edge |
 |---|---|---|
 | 0 | 0 | idle |
-| 1 | 0 | search din against every word |
-| 0 | 1 | write din into word addr |
-| 1 | 1 | idle |
+| 1 | 0 | search din against every valid word, outside the columns that mask leaves out |
+| 0 | 1 | write din into word addr and set its valid bit |
+| 1 | 1 | clear: every valid bit and every flag to 0; the stored words stay |
 
 The inputs set after clk rising edge k are used in the evaluate that starts at edge k + 1, as
 with flip-flops. Evaluate lasts while clk is high and restore while clk is low.
@@ -80,18 +88,39 @@ matchline, and rml discharges through its one always-miss bit and the trim capac
 trim[3:0]. When rml has fallen, se rises, and each word's sense latch captures its matchline. A word
 whose matchline is still high reads as a hit, and its flag goes high.
 
-**Write.** wl[addr] rises while the bit-line drivers pull one bit line of each column low. The
-search lines stay low, so no matchline or rml moves and se does not fire.
+A word whose valid bit is 0 has its matchline pulled down through a seventeenth compare stack that
+turns on with the search lines, so it reads as a miss in its own latch. An empty word never makes a
+flag rise, and no flag is gated after its latch, so the outputs move only at se or at a clear.
 
-**Idle.** Neither search nor write (or both) leaves the array and the flags as they are.
+**Masked search.** A column whose mask bit is high keeps both its search lines low, so none of its
+cells can discharge a matchline. The key's bit in that column does not matter. Column 15 has no mask
+bit, because the replica's always-miss cell hangs on sl[15] and slb[15], and rml would never fall
+without them. A mask can turn a one-bit miss into a hit, which is how a word accepts a group of
+addresses.
+
+**Write.** wl[addr] rises while the bit-line drivers pull one bit line of each column low, and the
+word's valid bit is set from the same word line. The search lines stay low, so no matchline or rml
+moves and se does not fire. The flags hold.
+
+**Clear.** Every valid bit goes to 0 and every flag falls, at the clk rising edge of the clear. The
+stored words stay, but they read as misses until each is written again.
+
+**Idle.** Neither search nor write leaves the array and the flags as they are.
 
 **Restore.** At the falling edge the search lines and se fall first, and after a short delay the
 precharge turns on and the input latches open again. Matchlines and rml are precharged to vdd.
 
-**Flags.** The flags change only when se rises, so they hold through restore, writes, idle cycles
-and a stopped clock. Standby means clk stopped low, which holds se low, so the flags keep the last
-search's result. Note that the benches check the holding with clk held high, not with clk stopped
-low.
+**Flags and wake outputs.** The flags change only when se rises or at a clear, so they hold through
+restore, writes, idle cycles and a stopped clock. hit, hit_addr and multi follow the flags through
+the hit encoder (kit cells and drawn gates after the flags) and change only when the flags change.
+With clk stopped low and sleep low the macro is in standby and keeps the last search's result.
+
+**Sleep.** With clk stopped low, raising sleep turns off the periphery's supply switch and empties the
+periphery. The stored words and the valid bits sit on the unswitched supply and are kept, the word
+and search lines are clamped low, and every flag, hit, hit_addr and multi is clamped low. When sleep
+falls the periphery powers up, and a latch on the unswitched supply holds every flag low until the
+first search, so no output shows a stale or random result. The first clk rising edge may come
+2.5 ns after sleep falls, which is what the standby and modes benches run.
 
 ```
                 edge k                  edge k+1                edge k+2
