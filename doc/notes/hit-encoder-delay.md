@@ -55,6 +55,42 @@ The logic was checked again against all 65536 flag words. Only inv_1 (flag inver
 
 Delays are in ps. The worst case at ss is now flags 1, 2 and 3 falling while flag 14 rises, read on multi, and the three lower address bits are within 25 ps of it.
 
-## Open
+## Left after the second pass
 
 The encoder still misses 600 ps at ss, and well more than the 400 ps of the wake time. Every stage costs 100 to 130 ps at ss even at a fanout near three, and the first stage costs about 100 ps alone because the flag edge is slow. Further sizing did not lower the worst. A wider hit tree, a wider hit_addr[0] pull-down, a drawn pair any and a wider multi pull-down each left it within 10 ps or raised it by up to 50 ps. The next gain has to come from the structure rather than the widths, with less gate load per flag or fewer gates between a flag and the address pins.
+
+## Path from se through the sense latch
+
+benches/hit_path.sp drives sixteen sense latches (the schematic, clr and frst low) into the hit encoder, with every flag and wake output carrying its pin load (a buf_2 input, 20 fF and a 0.3u sleep clamp drain). Each ml comes from a PWL, with hits held at vdd and misses falling before se, and se and pre_b come through kit buf_4 cells. Its 23 timed searches raise a hit at word 0 and at word 15, move the lowest hit across the words, set two hits and raise and drop all sixteen. benches/hit_path_post.py times every output from se rising and checks its level against the flag word. The deck was run by hand with the kit's corner libraries in front (ngspice -b, one thread), because no signoff configuration holds it.
+
+The present design measured as follows, delays in ps from se rising.
+
+| corner | flags (16) | hit | hit_addr[0] | hit_addr[1] | hit_addr[2] | hit_addr[3] | multi | encode_errors | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 265.2 to 267.0 | 587.7 | 692.1 | 668.0 | 652.4 | 629.3 | 689.4 | 0 | 156 s |
+| ss | 442.9 to 445.7 | 955.7 | 1098.4 | 1049.4 | 1044.9 | 1012.8 | 1088.7 | 0 | 278 s |
+
+At ss the last wake output comes 1.10 ns after se, so with se at 1.88 ns it settles near 2.98 ns and leaves almost nothing of the 3.0 ns for the trim window.
+
+At tt, with flag 4 rising, b crosses 87 ps after se, bb 84 ps later and match 97 ps after that. The slave node b is charged by the master's inverter (P 0.3u, N 0.15u) through the 0.3u slave gate, so it is slow, and every gate hung on b or bb adds to the flag time.
+
+## Encoder from bb
+
+The encoder was redrawn for complement inputs taken from bb, so that the flag buffer and the encoder's inverter leave the path. hit became three gates from bb (any of four as a NAND4 of complements, none of eight, hit), multi three (two or more of four from complements directly) and the address bits four. The logic was checked against all 65536 flag words. It lost, together with the other variants below, all measured with the same deck at tt.
+
+| variant | flags | hit | worst wake | CPU |
+|---|---|---|---|---|
+| present design | 267.0 | 587.7 | 692.1 | 156 s |
+| encoder from bb, slave inverter P 1.2u / N 0.6u | 405.6 | 635.6 | 745.1 | 136 s |
+| encoder from bb, slave inverter P 2.4u / N 1.2u | 405.6 | 652.7 | 760.3 | 130 s |
+| encoder from bb, slave inverter as drawn, first level at half width | 433.2 | 797.8 | 923.6 | 131 s |
+| encoder from a second slave inverter on b (P 1.2u / N 0.6u) | 332.8 | 653.5 | 763.5 | 142 s |
+| present encoder on its own flag copy from bb, P 0.6u / N 0.3u | 264.2 | 618.9 | 723.5 | 137 s |
+| present encoder on its own flag copy from bb, P 0.9u / N 0.45u | 271.7 | 586.0 | 693.0 | 143 s |
+| as above, with the flag buffer cut to P 1.4u / N 0.7u | 274.3 | 568.9 | 676.0 | 145 s |
+
+The encoder's first level puts 5 to 11u of gate on bb, three times what the flag buffer does. A wider slave inverter moves that load onto b, where the weak master inverter has to charge it, so bb gains nothing and the flags lose 140 ps. A separate flag copy for the encoder only trades the pin's load against the copy's own, and the one variant that gained 16 ps on the wake outputs made the flag pins 7 ps slower. The present design was kept.
+
+## Open
+
+The wake outputs cannot get much faster while b is charged by the master's P 0.3u / N 0.15u inverter through the 0.3u slave gate. A stronger slave input stage would let bb carry the encoder's first level and take out up to about 180 ps at tt (the flag buffer and the encoder's inverter, by the stage delays above), but it changes the capture, so the sense margins and the se slack would have to be signed off again.
