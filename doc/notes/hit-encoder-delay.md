@@ -89,7 +89,15 @@ The encoder was redrawn for complement inputs taken from bb, so that the flag bu
 | present encoder on its own flag copy from bb, P 0.9u / N 0.45u | 271.7 | 586.0 | 693.0 | 143 s |
 | as above, with the flag buffer cut to P 1.4u / N 0.7u | 274.3 | 568.9 | 676.0 | 145 s |
 
-The encoder's first level puts 5 to 11u of gate on bb, three times what the flag buffer does. A wider slave inverter moves that load onto b, where the weak master inverter has to charge it, so bb gains nothing and the flags lose 140 ps. A separate flag copy for the encoder only trades the pin's load against the copy's own, and the one variant that gained 16 ps on the wake outputs made the flag pins 7 ps slower. The present design was kept.
+Two of them were also run at ss.
+
+| variant at ss | flags | hit | worst wake | CPU |
+|---|---|---|---|---|
+| present design | 445.7 | 955.7 | 1098.4 | 278 s |
+| encoder from bb, slave inverter P 1.2u / N 0.6u | 674.1 | 1012.5 | 1185.9 | 198 s |
+| flag copy P 0.9u / N 0.45u, flag buffer P 1.4u / N 0.7u | 459.5 | 925.4 | 1069.5 | 223 s |
+
+The encoder's first level puts 5 to 11u of gate on each bb, two to four times the flag buffer's 3u. A wider slave inverter moves that load onto b, where the weak master inverter has to charge it, so bb gains nothing and the flags lose 140 ps. A separate flag copy for the encoder only trades the pin's load against the copy's own, and the one variant that gained on the wake outputs (16 ps at tt, 29 ps at ss) made the flag pins 7 ps slower at tt and 14 ps slower at ss. The present design was kept.
 
 ## Open
 
