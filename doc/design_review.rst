@@ -344,6 +344,45 @@ cost fixes below (commit d6fb219).
        side by side.
      - CI wall time
      - run G, in the README
+   * - The compare stack's current read at a metastable cell (found on the way)
+     - The dc run of one cell left its storage at mid-rail with the word line low, and both
+       stacks conducted half: 12.7 uA at tt against 96.9 uA.
+     - medium
+     - the word line is held high with bl low, so the cell stores 0 and the sl stack conducts
+     - the stack current is printed by every block run
+     - run E: 96.9 uA at tt, 53.3 uA at ss
+
+Review of the signed-off macro
+------------------------------
+
+The signed-off macro was read from its netlists, a clean-clone run of the whole sign-off, searches at
+ss with the code forced, a leakage breakdown by block and a standard-cell CAM of the same size through
+the stock flow. Run H is the set of single-bench runs made while mending and extending it
+(`signoff sim signoff/centam.toml BENCH --corner X`, with `--samples` where named) on 2026-12-23, on
+the macro with its modes and the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 26 6 22 14 14
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Run so far
+   * - The trim window accepted dies that miss 3.0 ns at ss
+     - The controller failed a die only for a pass above 12, so it fused up to 15. A step is
+       117 ps at ss against 56 ps at tt, and forced at ss word 0's flag fell 2.149 ns after clk
+       at code 4, 2.945 ns at code 11 and 3.412 ns at code 15. No row ran a code above 4.
+     - high
+     - MAX_PASS is 2 (fused code at most 5), one value in the controller's package that the
+       replay, the testbenches and the window bench read. It is set from the slow corner's step:
+       the flags take 2.511 ns at code 5 at ss, and every code more adds about 117 ps.
+     - window bench at ss at MAX_PASS + 3, timing the flags, hit, hit_addr and multi (row
+       window_top); controller bench cases at MAX_PASS and MAX_PASS + 1
+     - run H: flags 2.511 ns and wake outputs 3.183 ns at code 5 at ss, so the row is open for
+       the wake outputs (signoff/pending); controller bench 0 failures
    * - No bench flipped held data
      - The function bench wrote into cells that had no initial state, so a cell whose access
        device loses to its pull-up against held data would still pass. The access device is
@@ -355,10 +394,70 @@ cost fixes below (commit d6fb219).
      - write bench at ss with 5 mismatch samples; function bench at every corner
      - `signoff sim` on 2026-12-23: write_flips 0 wrong bits in all 5 samples at ss; function
        512 flags and no hold error at sf and ss
-   * - The compare stack's current read at a metastable cell (found on the way)
-     - The dc run of one cell left its storage at mid-rail with the word line low, and both
-       stacks conducted half: 12.7 uA at tt against 96.9 uA.
+   * - Standby no better than a flip-flop CAM
+     - 0.301 uA at tt and 2.870 uA at ff and 85 C with the clock stopped, about 1.2 uA of it in
+       the kit cells of control and wl_decoder.
      - medium
-     - the word line is held high with bl low, so the cell stores 0 and the sl stack conducts
-     - the stack current is printed by every block run
-     - run E: 96.9 uA at tt, 53.3 uA at ss
+     - retention sleep: a 400 um header (L 0.3 um) cuts the periphery's supply vddp, which a 1 um
+       NMOS then empties; the words, valid bits and sleep logic stay on vdd
+     - standby bench at ff in sleep (the stretch row), then a wake and a search
+     - run H: 0.813 uA asleep, 3.705 uA awake with the clock stopped, 0 wrong outputs
+
+Review of the modes plan
+------------------------
+
+Five cases were worked through the plan for the modes before they were drawn. Each is a step or a
+row of a bench below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 26 6 22 14 14
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Run so far
+   * - Masking column 15 stops the replica
+     - With mask bit 15 set, sl[15] and slb[15] stay low, rml never falls, se never fires and
+       every flag keeps the previous search.
+     - high
+     - mask[14:0] only; column 15's driver has its mask tied low
+     - modes bench: one masked column, a mask that turns a one-bit miss into a hit, all fifteen
+       masked
+     - run H: 0 wrong outputs at tt (330 checked) and at ss (440 checked)
+   * - A flag gated after the latch moves without a search
+     - Word 5 searched (hit), cleared and written again: a flag gated by valid after the latch
+       falls at the clear and rises at the write, so hit wakes the baseband with no search.
+     - high
+     - valid acts at capture through a seventeenth compare stack on ml, and a clear resets the
+       flags in the latch; planted fault flag_reset_on_wake
+     - modes bench, every output after every cycle; fault flag_reset_on_wake on row modes_typ
+     - run H: 0 wrong outputs at tt and ss; the write after the clear left every output low
+   * - Sleep and power-up leave random flags
+     - Latches on the switched supply wake at random, and with the valid bits kept hit is high
+       before any packet. A clear driven from the switched domain reads 0 V in sleep.
+     - high
+     - a wake latch on vdd, set by sleep and cleared by the first search's sen, holds every flag
+       reset; clr, sen, word and search lines and every output are clamped low in sleep
+     - standby bench at ff and modes bench at ss: outputs low in sleep and until the first search
+     - run H: 0 wrong outputs in both, with the first edge 2.5 ns after sleep falls
+   * - The wake outputs miss 3.0 ns at the top of the window
+     - The last flag moves 117 ps a code at ss, and an encoder after the flags adds 270 to
+       450 ps by estimate.
+     - medium
+     - the window is set from the latest of the flags and the wake outputs; the encoder was
+       redrawn three times (1029, 807 and 709 ps alone at ss) and its input path tried from the
+       latch's own node (doc/notes/hit-encoder-delay.md)
+     - search bench at every corner (row wake_time); window bench at ss (row window_top)
+     - run H: wake outputs 1.887 ns at tt and 3.065 ns at ss at code 4, 3.183 ns at code 5;
+       both rows stay open in signoff/pending
+   * - The new runs push CI past 60 minutes
+     - The write row, the modes bench at two corners and its fault, the sleep runs and 5 % more
+       devices add 90 to 110 CPU minutes.
+     - medium
+     - the write row reads q and qb with no sweep; sleep runs inside the standby bench and the
+       modes bench at ss; the modes fault reruns one corner; the window bench has no sweep
+     - CPU table in the closing note; CI wall time in the README
+     - run H: write 82 to 96 s a sample, modes 554 s at tt, window 300 s, standby 186 s
