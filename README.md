@@ -162,7 +162,7 @@ From a fresh clone:
 
 | command | what it does |
 |---|---|
-| `make demo` | writes and searches a pattern at typical and prints each search's flag word against the expected one with the count of correct flags of 512 (function bench), then times eight searches and prints each search time (search bench) |
+| `make demo` | a clear, four writes and six searches (two of them masked) at typical on the macro with its extracted core, printing every flag, hit, hit_addr and multi against the expected ones after every cycle (demo/demo.toml; about 4.5 minutes on one core) |
 | `bash .ci/run` | installs what it uses, netlists every block, draws the core, runs the Icarus and Python tests, and runs `signoff run` whole on signoff/core.toml and signoff/centam.toml |
 | `make controller` | the trim controller's Icarus test on synthetic flag tables (the sign-off's controller bench runs it on the model) |
 | `make netlist` | xschem netlists of every block into build/netlist |
@@ -183,8 +183,11 @@ they power up unknown. It then writes word i = KEY xor (1 << i) for i = 0 to 15 
 every word misses KEY by one bit in a different column, and searches KEY once a cycle while stepping
 the code up from 0. The macro's mask pins are tied low while it runs. The first code whose sixteen
 flags are all low passes, and the controller drives fuse_code = pass + 3 and done, or fail when no
-code passes or the pass is above MAX_PASS. MAX_PASS is 2 for now, so the fused code is at most 5. It
-will be set from the slow corner's step and the 3.0 ns limit once the wake outputs are timed. It is
+code passes or the pass is above MAX_PASS. MAX_PASS is 2, so the fused code is at most 5. It is set
+from the slow corner, where a step is about 117 ps: at code 5 the last flag came 2.511 ns after clk at
+ss, so the flags keep about 0.5 ns under 3.0 ns at the top of the window (window bench, `signoff sim`
+on 2026-12-23, extracted core). The wake outputs came at 3.183 ns there and at 3.065 ns at code 4, so
+no window keeps them under 3.0 ns at ss yet; both rows are listed in signoff/pending. MAX_PASS is
 kept once, in the package trim_limits at the top of rtl/trim_controller.sv, and the testbenches, the
 replay (centam/replay.py) and the tests all read it from there. Every macro
 bench finds its code the same way: it runs one short search of KEY per code on the transistors, from

@@ -194,6 +194,21 @@ the detector's trip point, and match[0] falls behind se.
 
 ![Traced search at tt](plots/search_waves.png)
 
+### Wake outputs
+
+hit, hit_addr[3:0] and multi follow the flags through the hit encoder. The search bench times them
+from the clk pin to the last of the three settled, over the same eight searches as the flags, at the
+trimmed code (run H: `signoff sim signoff/centam.toml search`, 2026-12-23, extracted core with the
+other blocks as schematics).
+
+| corner | last flag | wake outputs | limit |
+|---|---|---|---|
+| tt | 1.328 ns | 1.887 ns | 3.0 ns |
+| ss | 2.393 ns | 3.065 ns | 3.0 ns (missed, in signoff/pending) |
+
+Worst is hit_addr settling after a hit of word 15. hit alone settles sooner: the encoder's own bench
+puts hit 533 ps after a flag edge at ss, against 709 ps for the slowest output.
+
 ### Function and flag holding
 
 The function bench writes sixteen words and searches each of them, then runs an idle cycle and a
@@ -266,6 +281,21 @@ Power and standby benches in run G, clean-clone CI at d6fb219. Netlist: extracte
 | energy per search | power | tt (1.2 V, 27 C) | 3.94 pJ | extracted core |
 | supply current, clk stopped low | standby | ff (1.32 V, 85 C) | 2.870 uA | extracted core |
 <!-- end: power -->
+
+### Sleep
+
+With clk stopped low and sleep high, the standby bench at ff, 1.32 V and 85 C measured 0.813 uA from
+vdd, against 3.705 uA awake with the clock stopped (run H, extracted core with the other blocks as
+schematics, averaged over the last 20 ns of each state). The periphery's header, 400 um wide at
+L 0.3 um, leaks about 0.16 uA of that by its own DC figure, and the rest is the array's storage, the
+valid bits and the sleep logic on vdd.
+
+| step | rule |
+|---|---|
+| entry | stop clk low after the last search has settled, then raise sleep |
+| asleep | words and valid bits kept, every output low, inputs other than sleep ignored |
+| exit | lower sleep with clk still low; the first clk rising edge may follow 2.5 ns later |
+| after exit | every flag, hit, hit_addr and multi stays low until the first search |
 
 ## Trim
 
@@ -344,7 +374,11 @@ procedure in logic, and a tester without it drives the same sequence.
 7. Fuse. p + 3 is programmed into the die's trim fuses, which drive trim[3:0] from then on.
 
 The die fails when no code from 0 to 15 passes, or when p is above MAX_PASS (2, so the fused code is
-at most 5). MAX_PASS is kept in the package trim_limits of rtl/trim_controller.sv. No passing code
+at most 5). MAX_PASS is kept in the package trim_limits of rtl/trim_controller.sv. It is set at the
+slow corner, where a step is about 117 ps: at code 5 the flags settle 2.511 ns after clk at ss (window
+bench, `signoff sim` on 2026-12-23, extracted core), but hit, hit_addr and multi settle at 3.183 ns,
+above the 3.0 ns search time, and at 3.065 ns already at code 4. Until the wake path is faster, a
+system that waits for hit_addr at the slow corner must allow 3.2 ns. No passing code
 means that even the longest replica delay fires se before some word's one-bit miss is captured. That points to a slow or open compare stack, a weak matchline or a
 faulty latch. The flag that stays high names the word, and word i misses in column i, so it also
 names the column. A pass above MAX_PASS means a replica that is

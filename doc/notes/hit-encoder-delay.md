@@ -102,3 +102,13 @@ The encoder's first level puts 5 to 11u of gate on each bb, two to four times th
 ## Open
 
 The wake outputs cannot get much faster while b is charged by the master's P 0.3u / N 0.15u inverter through the 0.3u slave gate. A stronger slave input stage would let bb carry the encoder's first level and take out up to about 180 ps at tt (the flag buffer and the encoder's inverter, by the stage delays above), but it changes the capture, so the sense margins and the se slack would have to be signed off again.
+
+## In the macro
+
+With the encoder as it stands, the search bench at ss (`signoff sim signoff/centam.toml search --corner ss`,
+2026-12-23, extracted core, trimmed code 4) put the last flag at 2.393 ns and the last wake output at
+3.065 ns after clk, against 3.0 ns, and the window bench at code 5 put them at 2.511 ns and 3.183 ns.
+At tt they came at 1.328 ns and 1.887 ns. The rows wake_time and window_top stay open in signoff/pending
+with these figures, and MAX_PASS is set from the flags. Three redraws of the encoder and the trials on
+its input path above are the attempts on record; the next one is a stronger drive onto the latch's
+slave node, which changes the capture and so needs the sense rows run again.
