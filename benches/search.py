@@ -33,6 +33,32 @@ def sequence(words):
     return cycles
 
 
+def timed_searches(result, run, words, vdd, what=""):
+    """Checks every output after each search and times the flags and the wake outputs from clk (ns),
+    leaving out the first search, whose flags have nothing to move from."""
+    wave = result.wave
+    time = wave["time"]
+    flag_waves = [wave[f"match[{i}]"] for i in range(WORDS)]
+    wake_waves = [wave[pin] for pin in WAKE_OUTPUTS]
+    flag_times, wake_times = [], []
+    for k, cycle in enumerate(run.cycles):
+        expected = expected_outputs(hits(words, cycle.din))
+        seen = outputs(result, sample_time(run, k), vdd)
+        if seen != expected:
+            raise measure.MeasureError(f"search {k}{what}: flags and wake outputs {seen[0]:04x} {seen[1]:02x}, "
+                                       f"expected {expected[0]:04x} {expected[1]:02x}")
+        if k == 0:
+            continue
+        edge = run.edges()[k]
+        window = (edge - PERIOD / 4, edge + PERIOD * 0.9)
+        elapsed = measure.search_time(time, wave["clk"], flag_waves, *window, vdd)
+        wake = measure.settle_time(time, wave["clk"], wake_waves, *window, vdd)
+        log(f"search {k} key {cycle.din:04x}{what}: {elapsed * 1e9:.3f} ns, wake outputs {wake * 1e9:.3f} ns")
+        flag_times.append(elapsed * 1e9)
+        wake_times.append(wake * 1e9)
+    return flag_times, wake_times
+
+
 def main():
     here = corner()
     # the model's block runs at this corner go beside the trim sweep and the macro run
@@ -41,32 +67,15 @@ def main():
     words = trim_words()
     cycles = sequence(words)
     saves = [node for _, node, _ in traced_signals() if node.startswith("xdut.")]
-    # reltol 1e-3 with the function bench's 0.1 ns step limit
-    run = Run(cycles=cycles, code=code, words=words, saves=saves, reltol="1e-3", max_step_ns=0.1)
+    # reltol 1e-3 with a 0.05 ns step limit: at 0.1 ns the run stopped with 'timestep too small' at fs,
+    # 0.65 ns after a clk edge (doc/notes/modes-timestep.md)
+    run = Run(cycles=cycles, code=code, words=words, saves=saves, reltol="1e-3", max_step_ns=0.05)
     result = simulate(run, here.folder / "search")
     wave = result.wave
     time = wave["time"]
-    flag_waves = [wave[f"match[{i}]"] for i in range(WORDS)]
 
-    worst, worst_wake = 0.0, 0.0
-    elapsed_by_search = []
-    wake_waves = [wave[pin] for pin in WAKE_OUTPUTS]
-    for k, cycle in enumerate(cycles):
-        expected = expected_outputs(hits(words, cycle.din))
-        seen = outputs(result, sample_time(run, k), here.vdd)
-        if seen != expected:
-            raise measure.MeasureError(f"search {k}: flags and wake outputs {seen[0]:04x} {seen[1]:02x}, "
-                                       f"expected {expected[0]:04x} {expected[1]:02x}")
-        if k == 0:
-            continue
-        edge = run.edges()[k]
-        window = (edge - PERIOD / 4, edge + PERIOD * 0.9)
-        elapsed = measure.search_time(time, wave["clk"], flag_waves, *window, here.vdd)
-        wake = measure.settle_time(time, wave["clk"], wake_waves, *window, here.vdd)
-        log(f"search {k} key {cycle.din:04x}: {elapsed * 1e9:.3f} ns, wake outputs {wake * 1e9:.3f} ns")
-        worst = max(worst, elapsed)
-        worst_wake = max(worst_wake, wake)
-        elapsed_by_search.append(elapsed * 1e9)
+    elapsed_by_search, wake_by_search = timed_searches(result, run, words, here.vdd)
+    worst, worst_wake = max(elapsed_by_search) * 1e-9, max(wake_by_search) * 1e-9
 
     # crossings of the traced search
     edge = run.edges()[TRACED]

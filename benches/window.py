@@ -5,10 +5,9 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from centam.harness import (PERIOD, WAKE_OUTPUTS, WORDS, Run, bench, corner, expected_outputs, hits, log, outputs,
-                            report, sample_time, simulate, trim_words)
-from centam import measure, replay
-from benches.search import sequence
+from centam.harness import Run, bench, corner, report, simulate, trim_words
+from centam import replay
+from benches.search import sequence, timed_searches
 
 GUARD = 3
 
@@ -19,28 +18,11 @@ def main():
     code = replay.max_pass() + GUARD
     words = trim_words()
     cycles = sequence(words)
-    run = Run(cycles=cycles, code=code, words=words, reltol="1e-3", max_step_ns=0.1)
+    # the search bench's tolerance and step limit
+    run = Run(cycles=cycles, code=code, words=words, reltol="1e-3", max_step_ns=0.05)
     result = simulate(run, here.folder / "window")
-    wave = result.wave
-    time = wave["time"]
-    flag_waves = [wave[f"match[{i}]"] for i in range(WORDS)]
-    wake_waves = [wave[pin] for pin in WAKE_OUTPUTS]
-
-    worst_flags, worst_wake = 0.0, 0.0
-    for k, cycle in enumerate(cycles):
-        expected = expected_outputs(hits(words, cycle.din))
-        seen = outputs(result, sample_time(run, k), here.vdd)
-        if seen != expected:
-            raise measure.MeasureError(f"search {k} at code {code}: outputs {seen[0]:04x} {seen[1]:02x}, "
-                                       f"expected {expected[0]:04x} {expected[1]:02x}")
-        if k == 0:
-            continue
-        edge = run.edges()[k]
-        window = (edge - PERIOD / 4, edge + PERIOD * 0.9)
-        elapsed = measure.search_time(time, wave["clk"], flag_waves, *window, here.vdd)
-        wake = measure.settle_time(time, wave["clk"], wake_waves, *window, here.vdd)
-        log(f"search {k} key {cycle.din:04x} at code {code}: flags {elapsed * 1e9:.3f} ns, wake outputs {wake * 1e9:.3f} ns")
-        worst_flags, worst_wake = max(worst_flags, elapsed), max(worst_wake, wake)
+    flag_times, wake_times = timed_searches(result, run, words, here.vdd, f" at code {code}")
+    worst_flags, worst_wake = max(flag_times) * 1e-9, max(wake_times) * 1e-9
 
     report("search_time_ns", round(max(worst_flags, worst_wake) * 1e9, 4))
     report("flags_ns", round(worst_flags * 1e9, 4))

@@ -20,3 +20,12 @@ same deck ran through with reltol 1e-4 (113 s of CPU for the first 15 ns) and wi
 
 The modes bench runs at reltol 1e-3 with a 0.05 ns step limit. Its whole run at tt then took 554 s of
 CPU with the trim sweep and gave 0 wrong outputs of 330.
+
+## The same stop in the search and function benches
+
+The clean-clone run of .ci/run on 2026-12-23 (commit c48726e) hit the same stop three more times, each
+with "trouble with node xbclk.net1" shortly after a clk edge: the search bench at fs (32.65 ns, 0.65 ns
+after an edge) and the function bench at ss (463.6 ns) and ff (333.3 ns), all at reltol 1e-3 with a
+0.1 ns step limit. The function bench had run through at tt, sf and fs, and the search bench at the
+other four corners, with the same settings. The search, window and function benches now use the
+0.05 ns limit as well. The cosimulation keeps 0.1 ns; it ran through at ss and ff in the same run.
