@@ -80,75 +80,53 @@ the replica row, next to the always-miss cell, so rml needs no tap.
 
 ## Results
 
-Each row names its bench and its run. Run G is the clean-clone run of .ci/run at commit d6fb219 on
-2026-12-23, which runs `signoff run` on signoff/centam.toml and signoff/core.toml; the full tables
-are in build/signoff/centam/spec/table.md and build/signoff/core/spec/table.md. Every macro bench in
-run G simulates the extracted core (capacitance only) with the other blocks as schematics and
-estimated wire loads outside the core; signoff prints such rows as "on the schematic" because not
-every block is drawn. The trim bench simulates its replica path from the schematic. Sense rows ran
-5 mismatch samples at each corner. The model's figures compare it with the extracted core in the
-same run.
+Run I is the clean-clone run of .ci/run at commit c48726e on 2026-12-23, which ran `signoff run` on
+signoff/centam.toml and signoff/core.toml in 4150 s. Every macro bench simulates the extracted core
+(capacitance only) with the other blocks, the modes included, as schematics and estimated wire loads
+outside the core; signoff prints such rows as "on the schematic". The trim bench simulates its
+replica path from the schematic. Sense rows ran 5 mismatch samples at each corner and the write row 5
+at ss.
 
-| row | bench | limit | worst figure | where | netlist | status |
-|---|---|---|---|---|---|---|
-| search_time | search | at most 3.0 ns | 2.279 ns, 24.0 % margin (tt 1.326, ff 0.913, sf 1.668, fs 1.021) | ss | extracted core | met |
-| search_time_slow (own) | search | at most 3.0 ns | 2.279 ns | ss | extracted core | met |
-| search_time_typ (stretch) | search | at most 2.0 ns | 1.326 ns | tt | extracted core | met |
-| function_typ | function | at least 512 flags | 512, no hold error | tt | extracted core | met |
-| function | function | at least 512 flags | 512 at every corner, no hold error | all | extracted core | met |
-| match_margin | sense | at least 250 mV | 433.2 mV | sf, sample 5 | extracted core | met |
-| miss_margin | sense | at least 50 mV | 487.1 mV | ff, sample 4 | extracted core | met |
-| se_slack | sense | at least 60 ps | 193.2 ps | ff, sample 4 | extracted core | met |
-| sense_wrong_flags (own) | sense | 0 flags | 0 in every sample | all | extracted core | met |
-| trim_span | trim | at least 750 ps | 837.7 ps | tt | schematic | met |
-| trim_step_min | trim | at least 50 ps | 53.2 ps | tt | schematic | met |
-| trim_step_max | trim | at most 60 ps | 58.0 ps | tt | schematic | met |
-| power | power | at most 0.6 mW | 0.394 mW | tt | extracted core | met |
-| standby_leakage (stretch) | standby | at most 2.0 uA | 2.870 uA | ff, 85 C | extracted core | missed |
-| pin_hold (own) | pins | at most 0 ps | -227.7 ps (ss -259.1) | ff | schematic | met |
-| model_search_time | search | at most 15 % | 3.24 % (tt 3.00, ss 2.67, ff 1.58, fs 2.10) | sf | model against the extracted core | met |
-| trim_code_agreement | cosim | at most 1 code | 1 (ss: transistors 4, model 4; ff: transistors 4, model 3) | ff | controller RTL on the extracted core and on the model | met |
-| cosim_latch_errors (own) | cosim | 0 bits | 0 at ss and ff | ss, ff | extracted core | met |
-| controller_bench, controller_reset | controller | 0 | 0 failures, 0 unknown outputs | Icarus | controller RTL around the model | met |
-| flow_violations, flow_setup_slack, flow_hold_slack | flow | 0 / 0 ns / 0 ns | 0 violations, setup 5.690 ns, hold 0.126 ns | slow and fast Liberty | controller routed by the stock flow | met |
-| core: miss_fall (own) | core_miss | at most 150 ps | 141.5 ps (ss 236.7, ff 103.5) | tt | extracted core alone | met |
-| core: DRC, LVS, extraction | signoff/core.toml | clean, matched | clean, matched | | drawn core | met |
+signoff/core.toml gave SIGNOFF PASS. signoff/centam.toml gave SIGNOFF FAIL in run I, for one reason
+besides the rows listed in signoff/pending: three macro transients stopped with "timestep too small"
+(the search bench at fs, the function bench at ss and ff), so search_time, model_search_time,
+wake_time and function had no figure at those corners. The search, window and function benches now
+run at a 0.05 ns step limit (doc/notes/modes-timestep.md); after that change the search bench at fs
+was run alone (`signoff sim`, run J) and the function bench at ss and ff as given in the table. No
+whole CI run has finished on the change yet.
 
-Signoff's verdict in run G was SIGNOFF PASS for signoff/centam.toml and SIGNOFF PASS for
-signoff/core.toml; the only row missed is the standby stretch row, which gates nothing and is listed
-in signoff/pending. The CI wall time was 3220 s (53.7 minutes).
+| row | bench | limit | worst figure | where | status |
+|---|---|---|---|---|---|
+| search_time | search | at most 3.0 ns | 2.393 ns (tt 1.331, ff 0.927, sf 1.741; fs 1.073 in run J) | ss | met |
+| search_time_typ (stretch) | search | at most 2.0 ns | 1.331 ns | tt | met |
+| function_typ, function | function | at least 512 flags | 512 at tt, sf and fs, no hold error | | ss and ff see run J |
+| match_margin | sense | at least 250 mV | 405.2 mV | all samples | met |
+| miss_margin | sense | at least 50 mV | 479.4 mV | all samples | met |
+| se_slack | sense | at least 60 ps | 196.7 ps (up to 752.1 ps) | all samples | met |
+| sense_wrong_flags (own) | sense | 0 flags | 0 in every sample | all | met |
+| trim_span, steps | trim | at least 750 ps, 50 to 60 ps | 837.7 ps, 53.3 to 58.1 ps | tt | met |
+| power | power | at most 0.6 mW | 0.405 mW | tt | met |
+| standby_leakage (stretch) | standby | at most 2.0 uA | 0.818 uA in sleep (3.861 uA awake with clk stopped) | ff, 85 C | met |
+| model_search_time | search | at most 15 % | 3.87 % (3.12 % at fs in run J) | ss | met |
+| trim_code_agreement | cosim | at most 1 code | 1 (ss: transistors 4, model 3; ff: 4 and 4) | ss | met |
+| cosim_latch_errors (own) | cosim | 0 bits | 0 | ss, ff | met |
+| controller_bench, controller_reset, flow rows | controller, flow | 0 / 0 ns | met | | met |
+| pin_hold (own) | pins | at most 0 ps | -227.7 ps (ss -259.0), mask included | ff | met |
+| write_flips (own) | write | 0 bits | 0 in every sample | ss | met |
+| modes_typ, modes_slow (own) | modes | 0 outputs | 0 (with sleep and wake at ss) | tt, ss | met |
+| sleep_wake_outputs (own) | standby | 0 outputs | 0 | ff | met |
+| wake_time (own) | search | at most 3.0 ns | 3.065 ns (tt 1.755, ff 1.232, sf 2.274; fs 1.413 in run J) | ss | missed, pending |
+| window_top (own) | window | at most 3.0 ns | 3.183 ns at code 5 (flags 2.511 ns) | ss | missed, pending |
+| core: miss_fall, DRC, LVS, extraction | signoff/core.toml | | as before | | met |
 
-All four planted faults were caught in run G: trim_switch_off (one trim unit's switch gate tied off)
-fails trim_step_min at tt, flag_driver_length (the sense latch's flag PMOS drawn 2 um long) fails
-search_time_slow at ss (3.534 ns on the transistors, 3.468 ns on the model), and
-controller_guard_two (a guard of two codes) fails the controller bench; core_drain_open (one cell's
-compare drains left off its matchline) fails the core's LVS.
+All four planted faults were caught in run I: trim_switch_off, flag_driver_length,
+controller_guard_two and the new flag_reset_on_wake (the sense latch's clear reset wired to frst),
+which fails modes_typ at tt; core_drain_open fails the core's LVS.
 
-The search path at the trimmed code in run G, crossing times at half supply after the clk pin (one
-traced search, word 0 missing in column 0):
-
-| node | tt | ss | ff |
-|---|---|---|---|
-| ck (latch clock) | 174 ps | 272 ps | 125 ps |
-| pre_b | 220 ps | 338 ps | 169 ps |
-| sen | 350 ps | 551 ps | 259 ps |
-| sl[0] | 488 ps | 767 ps | 359 ps |
-| ml[0] | 707 ps | 1099 ps | 536 ps |
-| rml | 857 ps | 1397 ps | 622 ps |
-| se | 1056 ps | 1840 ps | 736 ps |
-| match[0] | 1259 ps | 2173 ps | 882 ps |
-
-The controller passed at code 1 and fused code 4 in the search and function benches at tt, ss, ff
-and fs, and passed at code 0 (fused 3) at sf; 22 of the 25 sense samples passed at code 1 and three
-(one each at tt, ff and sf) at code 0. Code 0 failed in the trim bench at tt. se slack after trim
-runs from 193.2 ps at ff to 768.4 ps at ss, against 179 to 815 ps in the first cut. In the
-cosimulation the controller fused code 4 on the transistors at ss and ff; on the model it fused
-4 at ss and 3 at ff.
-
-The model over supply and temperature at every process corner (`make records`) is in
-doc/model-records.md. The crossings of supply, temperature and passives are in doc/crossings.md;
-they are run by `make crossings`, outside CI. Rows not met yet are listed in signoff/pending with
-their figures.
+The trimmed code is now 3 at tt, ff and sf (first pass at code 0) and 4 at ss and fs. The macro's
+sweep at tt passes at code 0, where the trim bench on the schematic replica path still fails code 0
+(code0_fails = 1, se 134.7 ps after the crossing): the macro's capture came about 10 ps sooner after
+the modes were added, which is inside the capture boundary noted under Trim.
 
 ## Using it
 
