@@ -92,14 +92,14 @@ besides the rows listed in signoff/pending: three macro transients stopped with 
 (the search bench at fs, the function bench at ss and ff), so search_time, model_search_time,
 wake_time and function had no figure at those corners. The search, window and function benches now
 run at a 0.05 ns step limit (doc/notes/modes-timestep.md); after that change the search bench at fs
-was run alone (`signoff sim`, run J) and the function bench at ss and ff as given in the table. No
+was run alone (`signoff sim`, run J) and so was the function bench at ss and ff, each with every figure met. No
 whole CI run has finished on the change yet.
 
 | row | bench | limit | worst figure | where | status |
 |---|---|---|---|---|---|
 | search_time | search | at most 3.0 ns | 2.393 ns (tt 1.331, ff 0.927, sf 1.741; fs 1.073 in run J) | ss | met |
 | search_time_typ (stretch) | search | at most 2.0 ns | 1.331 ns | tt | met |
-| function_typ, function | function | at least 512 flags | 512 at tt, sf and fs, no hold error | | ss and ff see run J |
+| function_typ, function | function | at least 512 flags | 512 at tt, sf and fs, no hold error; 512 at ss and ff in run J (0.05 ns step limit, 2018 s and 1921 s of CPU) | all | met |
 | match_margin | sense | at least 250 mV | 405.2 mV | all samples | met |
 | miss_margin | sense | at least 50 mV | 479.4 mV | all samples | met |
 | se_slack | sense | at least 60 ps | 196.7 ps (up to 752.1 ps) | all samples | met |
