@@ -53,19 +53,26 @@ def encoder_events(t, flags, outputs, vdd, first=FIRST, period=PERIOD):
                 edges.append(times[0])
         reference = min(edges)
 
-        wrong = []
-        delays = {}
-        for name, wave, old, new in zip(NAMES, outputs, expected(before), expected(after)):
-            if logic_level(value_at(t, wave, end), vdd) != new:
-                wrong.append(name)
-            times = [crossings(t, wave, half, edge) for edge in ("rise", "fall")]
-            times = [time for group in times for time in group if start <= time <= end]
-            if times:
-                delays[name] = max(times) - reference
-            elif old != new and name not in wrong:
-                wrong.append(name)
+        wrong, delays = settle(t, NAMES, outputs, expected(before), expected(after), start, end, reference, vdd)
         events.append({"before": before, "after": after, "wrong": wrong, "delays": delays})
     return events
+
+
+def settle(t, names, waves, olds, news, start, end, reference, vdd):
+    """Outputs at a wrong level at end, or that should have moved and did not, and each moving output's
+    last half-supply crossing between start and end, from reference."""
+    half = vdd / 2
+    wrong, delays = [], {}
+    for name, wave, old, new in zip(names, waves, olds, news):
+        if logic_level(value_at(t, wave, end), vdd) != new:
+            wrong.append(name)
+        times = [crossings(t, wave, half, edge) for edge in ("rise", "fall")]
+        times = [time for group in times for time in group if start <= time <= end]
+        if times:
+            delays[name] = max(times) - reference
+        elif old != new and name not in wrong:
+            wrong.append(name)
+    return wrong, delays
 
 
 def worst_delays(events):

@@ -6,7 +6,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from centam.measure import MeasureError, crossings, flag_word, logic_level, read_wrdata, value_at  # noqa: E402
+from centam.measure import MeasureError, crossings, flag_word, read_wrdata  # noqa: E402
+from benches.hit_encoder_post import settle  # noqa: E402
 
 FIRST = 1e-9
 PERIOD = 4e-9
@@ -47,17 +48,7 @@ def path_events(t, se, waves, vdd, first=FIRST, period=PERIOD):
             events.append({"before": None, "after": after, "wrong": [], "delays": {}})
             continue
         before = events[-1]["after"]
-        wrong = []
-        delays = {}
-        for name, wave, old, new in zip(NAMES, waves, expected(before), expected(after)):
-            if logic_level(value_at(t, wave, end), vdd) != new:
-                wrong.append(name)
-            times = [crossings(t, wave, half, edge) for edge in ("rise", "fall")]
-            times = [time for group in times for time in group if reference <= time <= end]
-            if times:
-                delays[name] = max(times) - reference
-            elif old != new and name not in wrong:
-                wrong.append(name)
+        wrong, delays = settle(t, NAMES, waves, expected(before), expected(after), reference, end, reference, vdd)
         events.append({"before": before, "after": after, "wrong": wrong, "delays": delays})
     return events
 
