@@ -123,6 +123,7 @@ xslb0 slb0 rise vdd 0 sg13g2_buf_4
 set num_threads=1
 save v(sl15) v(ml15) v(ml14) v(rml) v(vdd)
 run
+rusage trantime
 meas tran supply find v(vdd) at=1n
 let half = 0.5 * supply
 let trip = 0.625 * supply

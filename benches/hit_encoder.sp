@@ -1,7 +1,7 @@
 CENTAM hit encoder bench: flag edges to hit, hit_addr and multi
 
 * Event k starts at 1 ns + 2 ns k. Each flag is driven like a sense latch's flag, through a
-* P 2u / N 1u inverter loaded by its pin, and every output carries its pin load.
+* P 6u / N 3u inverter loaded by its pin and its 10 fF of wire, and every output carries its pin load.
 * Events 0 to 31 raise and drop each flag alone. Events 32 to 42 move the lowest hit
 * between words 0, 15, 5, 10, 3 and 12, events 43 to 49 raise and drop flag pairs, and
 * events 50 to 55 raise and drop all sixteen flags.
@@ -47,89 +47,127 @@ Vsrc15 src15 0 pwl(0 {vdd} 61n {vdd} 61.05n 0 63n 0 63.05n {vdd} 65n {vdd} 65.05
 + {vdd} 87n {vdd} 87.05n 0 89n 0 89.05n {vdd} 101n {vdd} 101.05n 0 103n 0 103.05n {vdd} 105n {vdd}
 + 105.05n 0 107n 0 107.05n {vdd})
 
-* flag buffers and their pin loads
-XMp0 flag0 src0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-XMn0 flag0 src0 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+* flag buffers, their pin loads and wire
+XMp0 flag0 src0 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=1
+XMn0 flag0 src0 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 m=1
 xflagpin0 flagpin0 flag0 vdd 0 sg13g2_buf_2
 Cflag0 flag0 0 20f
-XMp1 flag1 src1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-XMn1 flag1 src1 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMflag0clamp flag0 0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+Cflag0wire flag0 0 10f
+XMp1 flag1 src1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=1
+XMn1 flag1 src1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 m=1
 xflagpin1 flagpin1 flag1 vdd 0 sg13g2_buf_2
 Cflag1 flag1 0 20f
-XMp2 flag2 src2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-XMn2 flag2 src2 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMflag1clamp flag1 0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+Cflag1wire flag1 0 10f
+XMp2 flag2 src2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=1
+XMn2 flag2 src2 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 m=1
 xflagpin2 flagpin2 flag2 vdd 0 sg13g2_buf_2
 Cflag2 flag2 0 20f
-XMp3 flag3 src3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-XMn3 flag3 src3 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMflag2clamp flag2 0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+Cflag2wire flag2 0 10f
+XMp3 flag3 src3 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=1
+XMn3 flag3 src3 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 m=1
 xflagpin3 flagpin3 flag3 vdd 0 sg13g2_buf_2
 Cflag3 flag3 0 20f
-XMp4 flag4 src4 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-XMn4 flag4 src4 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMflag3clamp flag3 0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+Cflag3wire flag3 0 10f
+XMp4 flag4 src4 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=1
+XMn4 flag4 src4 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 m=1
 xflagpin4 flagpin4 flag4 vdd 0 sg13g2_buf_2
 Cflag4 flag4 0 20f
-XMp5 flag5 src5 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-XMn5 flag5 src5 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMflag4clamp flag4 0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+Cflag4wire flag4 0 10f
+XMp5 flag5 src5 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=1
+XMn5 flag5 src5 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 m=1
 xflagpin5 flagpin5 flag5 vdd 0 sg13g2_buf_2
 Cflag5 flag5 0 20f
-XMp6 flag6 src6 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-XMn6 flag6 src6 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMflag5clamp flag5 0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+Cflag5wire flag5 0 10f
+XMp6 flag6 src6 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=1
+XMn6 flag6 src6 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 m=1
 xflagpin6 flagpin6 flag6 vdd 0 sg13g2_buf_2
 Cflag6 flag6 0 20f
-XMp7 flag7 src7 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-XMn7 flag7 src7 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMflag6clamp flag6 0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+Cflag6wire flag6 0 10f
+XMp7 flag7 src7 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=1
+XMn7 flag7 src7 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 m=1
 xflagpin7 flagpin7 flag7 vdd 0 sg13g2_buf_2
 Cflag7 flag7 0 20f
-XMp8 flag8 src8 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-XMn8 flag8 src8 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMflag7clamp flag7 0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+Cflag7wire flag7 0 10f
+XMp8 flag8 src8 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=1
+XMn8 flag8 src8 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 m=1
 xflagpin8 flagpin8 flag8 vdd 0 sg13g2_buf_2
 Cflag8 flag8 0 20f
-XMp9 flag9 src9 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-XMn9 flag9 src9 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMflag8clamp flag8 0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+Cflag8wire flag8 0 10f
+XMp9 flag9 src9 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=1
+XMn9 flag9 src9 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 m=1
 xflagpin9 flagpin9 flag9 vdd 0 sg13g2_buf_2
 Cflag9 flag9 0 20f
-XMp10 flag10 src10 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-XMn10 flag10 src10 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMflag9clamp flag9 0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+Cflag9wire flag9 0 10f
+XMp10 flag10 src10 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=1
+XMn10 flag10 src10 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 m=1
 xflagpin10 flagpin10 flag10 vdd 0 sg13g2_buf_2
 Cflag10 flag10 0 20f
-XMp11 flag11 src11 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-XMn11 flag11 src11 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMflag10clamp flag10 0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+Cflag10wire flag10 0 10f
+XMp11 flag11 src11 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=1
+XMn11 flag11 src11 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 m=1
 xflagpin11 flagpin11 flag11 vdd 0 sg13g2_buf_2
 Cflag11 flag11 0 20f
-XMp12 flag12 src12 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-XMn12 flag12 src12 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMflag11clamp flag11 0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+Cflag11wire flag11 0 10f
+XMp12 flag12 src12 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=1
+XMn12 flag12 src12 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 m=1
 xflagpin12 flagpin12 flag12 vdd 0 sg13g2_buf_2
 Cflag12 flag12 0 20f
-XMp13 flag13 src13 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-XMn13 flag13 src13 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMflag12clamp flag12 0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+Cflag12wire flag12 0 10f
+XMp13 flag13 src13 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=1
+XMn13 flag13 src13 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 m=1
 xflagpin13 flagpin13 flag13 vdd 0 sg13g2_buf_2
 Cflag13 flag13 0 20f
-XMp14 flag14 src14 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-XMn14 flag14 src14 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMflag13clamp flag13 0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+Cflag13wire flag13 0 10f
+XMp14 flag14 src14 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=1
+XMn14 flag14 src14 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 m=1
 xflagpin14 flagpin14 flag14 vdd 0 sg13g2_buf_2
 Cflag14 flag14 0 20f
-XMp15 flag15 src15 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-XMn15 flag15 src15 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMflag14clamp flag14 0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+Cflag14wire flag14 0 10f
+XMp15 flag15 src15 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=1
+XMn15 flag15 src15 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 m=1
 xflagpin15 flagpin15 flag15 vdd 0 sg13g2_buf_2
 Cflag15 flag15 0 20f
+XMflag15clamp flag15 0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+Cflag15wire flag15 0 10f
 
 * encoder
 xenc flag15 flag14 flag13 flag12 flag11 flag10 flag9 flag8 flag7 flag6 flag5 flag4 flag3 flag2 flag1 flag0
 + hit addr3 addr2 addr1 addr0 multi vdd 0 hit_encoder
 
-* output pin loads
+* output pin loads, a buf_2 input, 20 fF and the sleep clamp drain
 xhitpin hitpin hit vdd 0 sg13g2_buf_2
 Chit hit 0 20f
+XMhitclamp hit 0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 xaddr0pin addr0pin addr0 vdd 0 sg13g2_buf_2
 Caddr0 addr0 0 20f
+XMaddr0clamp addr0 0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 xaddr1pin addr1pin addr1 vdd 0 sg13g2_buf_2
 Caddr1 addr1 0 20f
+XMaddr1clamp addr1 0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 xaddr2pin addr2pin addr2 vdd 0 sg13g2_buf_2
 Caddr2 addr2 0 20f
+XMaddr2clamp addr2 0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 xaddr3pin addr3pin addr3 vdd 0 sg13g2_buf_2
 Caddr3 addr3 0 20f
+XMaddr3clamp addr3 0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 xmultipin multipin multi vdd 0 sg13g2_buf_2
 Cmulti multi 0 20f
+XMmulticlamp multi 0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 
 .control
 set num_threads=1

@@ -206,55 +206,72 @@ xsa0 ml0 pre_b se clr frst match0 vdd 0 sense_latch
 xenc match15 match14 match13 match12 match11 match10 match9 match8 match7 match6 match5 match4 match3 match2 match1 match0
 + hit addr3 addr2 addr1 addr0 multi vdd 0 hit_encoder
 
-* pin loads, a buf_2 input, 20 fF and the sleep clamp drain
+* pin loads, a buf_2 input, 20 fF and the sleep clamp drain, and on each flag its 10 fF of wire
+* from the latch across the decoder to the encoder (wire_loads)
 xmatch0pin match0pin match0 vdd 0 sg13g2_buf_2
 Cmatch0 match0 0 20f
 XMmatch0clamp match0 0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+Cmatch0wire match0 0 10f
 xmatch1pin match1pin match1 vdd 0 sg13g2_buf_2
 Cmatch1 match1 0 20f
 XMmatch1clamp match1 0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+Cmatch1wire match1 0 10f
 xmatch2pin match2pin match2 vdd 0 sg13g2_buf_2
 Cmatch2 match2 0 20f
 XMmatch2clamp match2 0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+Cmatch2wire match2 0 10f
 xmatch3pin match3pin match3 vdd 0 sg13g2_buf_2
 Cmatch3 match3 0 20f
 XMmatch3clamp match3 0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+Cmatch3wire match3 0 10f
 xmatch4pin match4pin match4 vdd 0 sg13g2_buf_2
 Cmatch4 match4 0 20f
 XMmatch4clamp match4 0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+Cmatch4wire match4 0 10f
 xmatch5pin match5pin match5 vdd 0 sg13g2_buf_2
 Cmatch5 match5 0 20f
 XMmatch5clamp match5 0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+Cmatch5wire match5 0 10f
 xmatch6pin match6pin match6 vdd 0 sg13g2_buf_2
 Cmatch6 match6 0 20f
 XMmatch6clamp match6 0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+Cmatch6wire match6 0 10f
 xmatch7pin match7pin match7 vdd 0 sg13g2_buf_2
 Cmatch7 match7 0 20f
 XMmatch7clamp match7 0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+Cmatch7wire match7 0 10f
 xmatch8pin match8pin match8 vdd 0 sg13g2_buf_2
 Cmatch8 match8 0 20f
 XMmatch8clamp match8 0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+Cmatch8wire match8 0 10f
 xmatch9pin match9pin match9 vdd 0 sg13g2_buf_2
 Cmatch9 match9 0 20f
 XMmatch9clamp match9 0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+Cmatch9wire match9 0 10f
 xmatch10pin match10pin match10 vdd 0 sg13g2_buf_2
 Cmatch10 match10 0 20f
 XMmatch10clamp match10 0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+Cmatch10wire match10 0 10f
 xmatch11pin match11pin match11 vdd 0 sg13g2_buf_2
 Cmatch11 match11 0 20f
 XMmatch11clamp match11 0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+Cmatch11wire match11 0 10f
 xmatch12pin match12pin match12 vdd 0 sg13g2_buf_2
 Cmatch12 match12 0 20f
 XMmatch12clamp match12 0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+Cmatch12wire match12 0 10f
 xmatch13pin match13pin match13 vdd 0 sg13g2_buf_2
 Cmatch13 match13 0 20f
 XMmatch13clamp match13 0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+Cmatch13wire match13 0 10f
 xmatch14pin match14pin match14 vdd 0 sg13g2_buf_2
 Cmatch14 match14 0 20f
 XMmatch14clamp match14 0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+Cmatch14wire match14 0 10f
 xmatch15pin match15pin match15 vdd 0 sg13g2_buf_2
 Cmatch15 match15 0 20f
 XMmatch15clamp match15 0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+Cmatch15wire match15 0 10f
 xhitpin hitpin hit vdd 0 sg13g2_buf_2
 Chit hit 0 20f
 XMhitclamp hit 0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1

@@ -88,6 +88,8 @@ C {lab_pin.sym} 1620 100 0 0 {name=l4036 lab=wen}
 C {lab_pin.sym} 1620 120 0 0 {name=l4037 lab=clr}
 C {lab_pin.sym} 1620 140 0 0 {name=l4038 lab=frst}
 C {lab_pin.sym} 1780 40 0 1 {name=l4039 lab=vss}
+C {lab_pin.sym} 1620 160 0 0 {name=l4046 lab=rml}
+C {lab_pin.sym} 1780 60 0 1 {name=l4047 lab=match[15:0]}
 T {valid bit per word, on vdd} 440 330 0 0 0.15 0.15 {}
 C {valid_bit.sym} 500 400 0 0 {name=xva[15:0]}
 C {lab_pin.sym} 420 360 0 0 {name=l4040 lab=ml[15:0]}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {search-line driver: input latch bits for din and mask, sl = q and sen, slb = not q and sen, both low when masked} 0 -420 0 0 0.3 0.3 {}
-T {input delay, long gates: holds din past the latch's own clock inverters at every corner} 40 -270 0 0 0.15 0.15 {}
+T {input delay, long gates, then two short inverters: holds din past the latch's own clock inverters at every corner} 40 -270 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -200 0 0 {name=MDA1P l=0.8u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -230 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 80 -200 0 0 {name=l2 lab=din}
@@ -16,28 +16,28 @@ C {lab_pin.sym} 320 -230 0 1 {name=l5 lab=dd1}
 C {lab_pin.sym} 280 -200 0 0 {name=l6 lab=din}
 C {lab_pin.sym} 320 -170 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 320 -200 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -200 0 0 {name=MDA2P l=0.8u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -200 0 0 {name=MDA2P l=0.4u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -230 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 480 -200 0 0 {name=l10 lab=dd1}
-C {lab_pin.sym} 520 -170 0 1 {name=l11 lab=dd}
+C {lab_pin.sym} 520 -170 0 1 {name=l11 lab=dd2}
 C {lab_pin.sym} 520 -200 0 1 {name=l12 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -200 0 0 {name=MDA2N l=0.8u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 -230 0 1 {name=l13 lab=dd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -200 0 0 {name=MDA2N l=0.4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -230 0 1 {name=l13 lab=dd2}
 C {lab_pin.sym} 680 -200 0 0 {name=l14 lab=dd1}
 C {lab_pin.sym} 720 -170 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 720 -200 0 1 {name=l16 lab=vss}
-T {local clock inverters, minimum length, 2:1 for equal edges} 840 -270 0 0 0.15 0.15 {}
+T {local clock inverters, skewed for the closing edge so the latch closes before the search lines rise} 840 -270 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -200 0 0 {name=MCP1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -230 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 880 -200 0 0 {name=l18 lab=clk}
 C {lab_pin.sym} 920 -170 0 1 {name=l19 lab=clkb}
 C {lab_pin.sym} 920 -200 0 1 {name=l20 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -200 0 0 {name=MCN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -200 0 0 {name=MCN1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 -230 0 1 {name=l21 lab=clkb}
 C {lab_pin.sym} 1080 -200 0 0 {name=l22 lab=clk}
 C {lab_pin.sym} 1120 -170 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 1120 -200 0 1 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -200 0 0 {name=MCP2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -200 0 0 {name=MCP2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -230 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 1280 -200 0 0 {name=l26 lab=clkb}
 C {lab_pin.sym} 1320 -170 0 1 {name=l27 lab=clki}
@@ -101,18 +101,18 @@ C {lab_pin.sym} 1720 -30 0 1 {name=l69 lab=q}
 C {lab_pin.sym} 1680 0 0 0 {name=l70 lab=mb}
 C {lab_pin.sym} 1720 30 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 1720 0 0 1 {name=l72 lab=vss}
-T {masked complement for slb, NOR of q and mq, P 1.2u series / N 0.3u: settles in restore, off the sen path} 40 130 0 0 0.15 0.15 {}
+T {masked complement for slb, NOR of q and mq, P 1.2u series / N 0.6u, so a late din reaches slb soon after the latch closes} 40 130 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 200 0 0 {name=MQBP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 170 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 80 200 0 0 {name=l74 lab=q}
 C {lab_pin.sym} 120 230 0 1 {name=l75 lab=qbp}
 C {lab_pin.sym} 120 200 0 1 {name=l76 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=MQBN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=MQBN l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 170 0 1 {name=l77 lab=qb}
 C {lab_pin.sym} 280 200 0 0 {name=l78 lab=q}
 C {lab_pin.sym} 320 230 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 320 200 0 1 {name=l80 lab=vss}
-T {NAND of qs and sen, sized to drive the output stage} 440 130 0 0 0.15 0.15 {}
+T {NAND of qs and sen, sized to drive the output stage, sen next to the output so its stack node is already low} 440 130 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 200 0 0 {name=MA1P l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 170 0 1 {name=l81 lab=vdd}
 C {lab_pin.sym} 480 200 0 0 {name=l82 lab=qs}
@@ -125,12 +125,12 @@ C {lab_pin.sym} 720 230 0 1 {name=l87 lab=sln}
 C {lab_pin.sym} 720 200 0 1 {name=l88 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=MA1N l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 170 0 1 {name=l89 lab=sln}
-C {lab_pin.sym} 880 200 0 0 {name=l90 lab=qs}
+C {lab_pin.sym} 880 200 0 0 {name=l90 lab=sen}
 C {lab_pin.sym} 920 230 0 1 {name=l91 lab=a1}
 C {lab_pin.sym} 920 200 0 1 {name=l92 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 200 0 0 {name=MA2N l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 170 0 1 {name=l93 lab=a1}
-C {lab_pin.sym} 1080 200 0 0 {name=l94 lab=sen}
+C {lab_pin.sym} 1080 200 0 0 {name=l94 lab=qs}
 C {lab_pin.sym} 1120 230 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 1120 200 0 1 {name=l96 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 200 0 0 {name=MB1P l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -145,15 +145,15 @@ C {lab_pin.sym} 1520 230 0 1 {name=l103 lab=slbn}
 C {lab_pin.sym} 1520 200 0 1 {name=l104 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 200 0 0 {name=MB1N l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 170 0 1 {name=l105 lab=slbn}
-C {lab_pin.sym} 1680 200 0 0 {name=l106 lab=qb}
+C {lab_pin.sym} 1680 200 0 0 {name=l106 lab=sen}
 C {lab_pin.sym} 1720 230 0 1 {name=l107 lab=b1}
 C {lab_pin.sym} 1720 200 0 1 {name=l108 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 400 0 0 {name=MB2N l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 370 0 1 {name=l109 lab=b1}
-C {lab_pin.sym} 80 400 0 0 {name=l110 lab=sen}
+C {lab_pin.sym} 80 400 0 0 {name=l110 lab=qb}
 C {lab_pin.sym} 120 430 0 1 {name=l111 lab=vss}
 C {lab_pin.sym} 120 400 0 1 {name=l112 lab=vss}
-T {output stage for about 22 fF (17 cell gates and 60 um of wire), pull-down equal in strength so sl falls fully in restore} 240 330 0 0 0.15 0.15 {}
+T {output stage for about 35 fF (17 cell gates and 60 um of wire beside a bit line, extracted), pull-down equal in strength so sl falls fully in restore} 240 330 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 400 0 0 {name=MOP1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 370 0 1 {name=l113 lab=vdd}
 C {lab_pin.sym} 280 400 0 0 {name=l114 lab=sln}
@@ -195,7 +195,7 @@ C {lab_pin.sym} 720 570 0 1 {name=l1013 lab=qsp}
 C {lab_pin.sym} 680 600 0 0 {name=l1014 lab=mq}
 C {lab_pin.sym} 720 630 0 1 {name=l1015 lab=qs}
 C {lab_pin.sym} 720 600 0 1 {name=l1016 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=MQSN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=MQSN1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 570 0 1 {name=l1017 lab=qs}
 C {lab_pin.sym} 880 600 0 0 {name=l1018 lab=mb}
 C {lab_pin.sym} 920 630 0 1 {name=l1019 lab=vss}
@@ -216,13 +216,13 @@ C {lab_pin.sym} 320 770 0 1 {name=l1029 lab=kd1}
 C {lab_pin.sym} 280 800 0 0 {name=l1030 lab=mask}
 C {lab_pin.sym} 320 830 0 1 {name=l1031 lab=vss}
 C {lab_pin.sym} 320 800 0 1 {name=l1032 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 800 0 0 {name=MKA2P l=0.8u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 800 0 0 {name=MKA2P l=0.4u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 770 0 1 {name=l1033 lab=vdd}
 C {lab_pin.sym} 480 800 0 0 {name=l1034 lab=kd1}
-C {lab_pin.sym} 520 830 0 1 {name=l1035 lab=kd}
+C {lab_pin.sym} 520 830 0 1 {name=l1035 lab=kd2}
 C {lab_pin.sym} 520 800 0 1 {name=l1036 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 800 0 0 {name=MKA2N l=0.8u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 770 0 1 {name=l1037 lab=kd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 800 0 0 {name=MKA2N l=0.4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 770 0 1 {name=l1037 lab=kd2}
 C {lab_pin.sym} 680 800 0 0 {name=l1038 lab=kd1}
 C {lab_pin.sym} 720 830 0 1 {name=l1039 lab=vss}
 C {lab_pin.sym} 720 800 0 1 {name=l1040 lab=vss}
@@ -286,3 +286,44 @@ C {opin.sym} 2000 -180 0 0 {name=p5 lab=sl}
 C {opin.sym} 2000 -150 0 0 {name=p6 lab=slb}
 C {iopin.sym} 2000 -120 0 0 {name=p7 lab=vdd}
 C {iopin.sym} 2000 -90 0 0 {name=p8 lab=vss}
+T {edge squaring after the long gates, minimum length: a slow edge on m would reach qs and qb late} 40 1130 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1200 0 0 {name=MDA3P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 1170 0 1 {name=l3001 lab=vdd}
+C {lab_pin.sym} 80 1200 0 0 {name=l3002 lab=dd2}
+C {lab_pin.sym} 120 1230 0 1 {name=l3003 lab=dd3}
+C {lab_pin.sym} 120 1200 0 1 {name=l3004 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 1200 0 0 {name=MDA3N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 270 1170 0 1 {name=l3005 lab=dd3}
+C {lab_pin.sym} 230 1200 0 0 {name=l3006 lab=dd2}
+C {lab_pin.sym} 270 1230 0 1 {name=l3007 lab=vss}
+C {lab_pin.sym} 270 1200 0 1 {name=l3008 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1200 0 0 {name=MDA4P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1170 0 1 {name=l3009 lab=vdd}
+C {lab_pin.sym} 380 1200 0 0 {name=l3010 lab=dd3}
+C {lab_pin.sym} 420 1230 0 1 {name=l3011 lab=dd}
+C {lab_pin.sym} 420 1200 0 1 {name=l3012 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 550 1200 0 0 {name=MDA4N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 570 1170 0 1 {name=l3013 lab=dd}
+C {lab_pin.sym} 530 1200 0 0 {name=l3014 lab=dd3}
+C {lab_pin.sym} 570 1230 0 1 {name=l3015 lab=vss}
+C {lab_pin.sym} 570 1200 0 1 {name=l3016 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1200 0 0 {name=MKA3P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1170 0 1 {name=l3017 lab=vdd}
+C {lab_pin.sym} 780 1200 0 0 {name=l3018 lab=kd2}
+C {lab_pin.sym} 820 1230 0 1 {name=l3019 lab=kd3}
+C {lab_pin.sym} 820 1200 0 1 {name=l3020 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 950 1200 0 0 {name=MKA3N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 970 1170 0 1 {name=l3021 lab=kd3}
+C {lab_pin.sym} 930 1200 0 0 {name=l3022 lab=kd2}
+C {lab_pin.sym} 970 1230 0 1 {name=l3023 lab=vss}
+C {lab_pin.sym} 970 1200 0 1 {name=l3024 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1200 0 0 {name=MKA4P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 1170 0 1 {name=l3025 lab=vdd}
+C {lab_pin.sym} 1080 1200 0 0 {name=l3026 lab=kd3}
+C {lab_pin.sym} 1120 1230 0 1 {name=l3027 lab=kd}
+C {lab_pin.sym} 1120 1200 0 1 {name=l3028 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 1200 0 0 {name=MKA4N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1270 1170 0 1 {name=l3029 lab=kd}
+C {lab_pin.sym} 1230 1200 0 0 {name=l3030 lab=kd3}
+C {lab_pin.sym} 1270 1230 0 1 {name=l3031 lab=vss}
+C {lab_pin.sym} 1270 1200 0 1 {name=l3032 lab=vss}

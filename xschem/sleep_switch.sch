@@ -34,8 +34,8 @@ C {sg13g2_stdcells/sg13g2_nor2_1.sym} 300 0 0 0 {name=xwakeb VDD=vdd VSS=vss pre
 C {lab_pin.sym} 240 -20 0 0 {name=l1016 lab=slp}
 C {lab_pin.sym} 240 20 0 0 {name=l1017 lab=wake}
 C {lab_pin.sym} 360 0 0 1 {name=l1018 lab=wakeb}
-T {16 reset gates and 130 um} 440 -50 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_buf_2.sym} 500 0 0 0 {name=xfrst VDD=vdd VSS=vss prefix=sg13g2_ }
+T {buf_4: 16 reset gates, 34u of clamp gates and 130 um, and frst must fall well before the first search's se} 440 -50 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_buf_4.sym} 500 0 0 0 {name=xfrst VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 460 0 0 0 {name=l1019 lab=wake}
 C {lab_pin.sym} 540 0 0 1 {name=l1020 lab=frst}
 T {clamps, 0.3u: word lines, search lines, clr and sen low while vddp is off, so the words and valid bits are kept} 40 130 0 0 0.15 0.15 {}
@@ -64,25 +64,26 @@ C {lab_pin.sym} 920 170 0 1 {name=l1037 lab=sen}
 C {lab_pin.sym} 880 200 0 0 {name=l1038 lab=slp}
 C {lab_pin.sym} 920 230 0 1 {name=l1039 lab=vss}
 C {lab_pin.sym} 920 200 0 1 {name=l1040 lab=vss}
-T {output clamps, 0.3u: flags, hit, hit_addr and multi low in sleep} 40 330 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 400 0 0 {name=MCM[15:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {output clamps on frst: flags, hit, hit_addr and multi low from sleep until the first search's sen, so they also hold while vddp comes back} 40 330 0 0 0.15 0.15 {}
+T {the encoder's inner nodes start from ground at wake, so its pin drivers (up to 10u of PMOS on multi) pull up for a few hundred ps; 3u holds them to about 5 % of vdd at ff, and 1u the flags to 2 %} 40 355 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 400 0 0 {name=MCM[15:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 370 0 1 {name=l1041 lab=match[15:0]}
-C {lab_pin.sym} 80 400 0 0 {name=l1042 lab=slp}
+C {lab_pin.sym} 80 400 0 0 {name=l1042 lab=frst}
 C {lab_pin.sym} 120 430 0 1 {name=l1043 lab=vss}
 C {lab_pin.sym} 120 400 0 1 {name=l1044 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=MCH l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=MCH l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 370 0 1 {name=l1045 lab=hit}
-C {lab_pin.sym} 280 400 0 0 {name=l1046 lab=slp}
+C {lab_pin.sym} 280 400 0 0 {name=l1046 lab=frst}
 C {lab_pin.sym} 320 430 0 1 {name=l1047 lab=vss}
 C {lab_pin.sym} 320 400 0 1 {name=l1048 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 400 0 0 {name=MCA[3:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 400 0 0 {name=MCA[3:0] l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 370 0 1 {name=l1049 lab=hit_addr[3:0]}
-C {lab_pin.sym} 480 400 0 0 {name=l1050 lab=slp}
+C {lab_pin.sym} 480 400 0 0 {name=l1050 lab=frst}
 C {lab_pin.sym} 520 430 0 1 {name=l1051 lab=vss}
 C {lab_pin.sym} 520 400 0 1 {name=l1052 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 400 0 0 {name=MCMU l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 400 0 0 {name=MCMU l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 370 0 1 {name=l1053 lab=multi}
-C {lab_pin.sym} 680 400 0 0 {name=l1054 lab=slp}
+C {lab_pin.sym} 680 400 0 0 {name=l1054 lab=frst}
 C {lab_pin.sym} 720 430 0 1 {name=l1055 lab=vss}
 C {lab_pin.sym} 720 400 0 1 {name=l1056 lab=vss}
 C {ipin.sym} 2000 -300 0 0 {name=p1057 lab=sleep}

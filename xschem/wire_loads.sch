@@ -14,8 +14,8 @@ T {pre_b: 16 latches, then across the row to the replica precharge, 130 um; se_e
 C {capa.sym} 1700 -200 0 0 {name=cpre m=1 value=26f}
 C {lab_pin.sym} 1700 -230 0 0 {name=l17 lab=pre_b}
 C {lab_pin.sym} 1700 -170 0 0 {name=l18 lab=vss}
-T {sen: along 16 drivers, 67 um} 40 -70 0 0 0.15 0.15 {}
-C {capa.sym} 100 0 0 0 {name=csen m=1 value=13f}
+T {sen: along 16 drivers, then round to the 16 valid bits beside the latches, 130 um} 40 -70 0 0 0.15 0.15 {}
+C {capa.sym} 100 0 0 0 {name=csen m=1 value=26f}
 C {lab_pin.sym} 100 -30 0 0 {name=l19 lab=sen}
 C {lab_pin.sym} 100 30 0 0 {name=l20 lab=vss}
 T {wen: along 16 drivers, 67 um} 240 -70 0 0 0.15 0.15 {}
@@ -37,3 +37,13 @@ C {lab_pin.sym} 700 -30 0 1 {name=l902 lab=frst}
 C {lab_pin.sym} 700 30 0 1 {name=l903 lab=vss}
 C {iopin.sym} 2000 -150 0 0 {name=p35 lab=clr}
 C {iopin.sym} 2000 -120 0 0 {name=p36 lab=frst}
+T {rml: the replica timing block's units sit in two rows of nine (15 units, three dummies) facing one strap, which drops to the core's top edge over column 8 and runs on to se_gen: 40 um} 40 130 0 0 0.15 0.15 {}
+C {capa.sym} 100 200 0 0 {name=crml m=1 value=8f}
+C {lab_pin.sym} 100 170 0 0 {name=l904 lab=rml}
+C {lab_pin.sym} 100 230 0 0 {name=l905 lab=vss}
+T {match: each flag leaves its latch across the decoder to the encoder's inputs, 50 um} 440 130 0 0 0.15 0.15 {}
+C {capa.sym} 500 200 0 0 {name=cflag[15:0] m=1 value=10f}
+C {lab_pin.sym} 500 170 0 1 {name=l906 lab=match[15:0]}
+C {lab_pin.sym} 500 230 0 1 {name=l907 lab=vss}
+C {iopin.sym} 2000 -90 0 0 {name=p37 lab=rml}
+C {iopin.sym} 2000 -60 0 0 {name=p38 lab=match[15:0]}

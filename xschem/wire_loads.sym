@@ -29,6 +29,12 @@ T {clr} -55 16 0 0 0.15 0.15 {}
 B 5 -82.5 37.5 -77.5 42.5 {name=frst dir=inout}
 L 4 -80 40 -60 40 {}
 T {frst} -55 36 0 0 0.15 0.15 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=rml dir=inout}
+L 4 -80 60 -60 60 {}
+T {rml} -55 56 0 0 0.15 0.15 {}
+B 5 77.5 -42.5 82.5 -37.5 {name=match[15:0] dir=inout}
+L 4 80 -40 60 -40 {}
+T {match[15:0]} 55 -44 0 1 0.15 0.15 {}
 B 5 77.5 -62.5 82.5 -57.5 {name=vss dir=inout}
 L 4 80 -60 60 -60 {}
 T {vss} 55 -64 0 1 0.15 0.15 {}
