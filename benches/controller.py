@@ -2,6 +2,7 @@
 """controller bench: the trim controller on the real-number model, and its reset test, in Icarus."""
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -62,13 +63,16 @@ def simulate(name, workdir):
 def main():
     workdir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "controller").resolve()
     workdir.mkdir(parents=True, exist_ok=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         figures = {name: simulate(name, workdir) for name in BENCHES}
     except BenchError as error:
         print(f"controller: {error}", file=sys.stderr)
         return 1
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     for name, value in figures.items():
         print(f"{name} = {value}")
+    print(f"cpu_s = {(after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime):.1f}")
     return 0
 
 

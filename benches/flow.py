@@ -170,10 +170,10 @@ def main():
     except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
-    print(f"flow: {seconds:.1f} s of CPU", file=sys.stderr)
     print(f"route_violations = {found['route_violations']}")
     print(f"setup_slack_ns = {found['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {found['hold_slack_ns']:.4f}")
+    print(f"cpu_s = {seconds:.1f}")
     return 0
 
 

@@ -32,10 +32,10 @@ def main():
     here = corner()
     code, first_pass, sweep_cpu = trimmed_code(here.folder, here.trim_vdd, here.trim_temp, log)
     cycles = sequence()
-    # The figures are counts, so reltol 1e-3 is enough. The step is held to 0.05 ns: at 0.1 ns ss and ff
-    # stopped with 'timestep too small' shortly after a clk edge (doc/notes/modes-timestep.md).
+    # The figures are counts, so reltol 1e-3 and a charge floor of 1e-13 are enough. The step is held to
+    # 0.05 ns because longer steps stopped with 'timestep too small' (doc/notes/timestep-too-small.md).
     run = Run(cycles=cycles, code=code, words=held(), clock_high_after=len(cycles) - 1, clock_high_ns=HOLD_NS,
-              saves=["xdut.se"], reltol="1e-3", max_step_ns=0.05)
+              saves=["xdut.se"], reltol="1e-3", chgtol="1e-13", max_step_ns=0.05)
     result = simulate(run, here.folder / "function")
 
     correct, hold_errors, last = 0, 0, None

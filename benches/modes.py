@@ -5,8 +5,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from centam.harness import (Cycle, Run, FIRST_EDGE, PERIOD, SLEEP_DELAY, bench, corner, expected_outputs, log,
-                            outputs, report, simulate, trimmed_code)
+from centam.harness import (Cycle, Run, FIRST_EDGE, PERIOD, SLEEP_DELAY, WAKE_OUTPUTS, WORDS, bench, corner,
+                            expected_outputs, log, outputs, report, simulate, trimmed_code)
 from centam import measure
 from centam.modes import expected_flags
 
@@ -19,6 +19,8 @@ SLEEP_CORNERS = ("ss",)
 SLEEP_CYCLES = 2
 # outputs are read in each cycle's low phase, before sleep may move
 READ_AFTER_EDGE = SLEEP_DELAY - 0.5e-9
+# the wake window's ends, and the periphery supply and flag reset for the log
+WAKE_SAVES = ["sleep", "xdut.se", "xdut.vddp", "xdut.frst"]
 
 
 def sequence(with_sleep):
@@ -43,11 +45,13 @@ def sequence(with_sleep):
 def main():
     here = corner()
     code, first_pass, sweep_cpu = trimmed_code(here.folder, here.trim_vdd, here.trim_temp, log)
-    cycles = sequence(here.name in SLEEP_CORNERS)
-    # Counts only, so reltol 1e-3 is enough. At a 0.1 ns step limit the clear's first cycle stopped with
-    # 'timestep too small' at tt; 0.05 ns runs through.
+    with_sleep = here.name in SLEEP_CORNERS
+    cycles = sequence(with_sleep)
+    # Counts only, so reltol 1e-3 is enough, and without the sleep a charge floor of 1e-13 as well; the
+    # wake peak is a level, so the run with the sleep keeps the default floor. The step is held to 0.05 ns
+    # because longer steps stopped with 'timestep too small' (doc/notes/timestep-too-small.md).
     run = Run(cycles=cycles, code=code, words=POWER_UP_WORDS, valid=POWER_UP_VALID, reltol="1e-3",
-              max_step_ns=0.05)
+              chgtol=None if with_sleep else "1e-13", max_step_ns=0.05, saves=WAKE_SAVES if with_sleep else [])
     result = simulate(run, here.folder / "modes")
 
     wrong = 0
@@ -62,7 +66,22 @@ def main():
         log(f"cycle {k} {what}: flags {seen[0]:04x}, wake outputs {seen[1]:02x}"
             + (f", expected {expected[0]:04x} {expected[1]:02x}, {errors} wrong" if errors else ""))
 
+    # highest output from sleep falling to the first se
+    if with_sleep:
+        wave = result.wave
+        time = wave["time"]
+        pins = {name: wave[name] for name in [f"match[{i}]" for i in range(WORDS)] + WAKE_OUTPUTS}
+        peak, pin, when = measure.wake_peak(time, wave["sleep"], wave["xdut.se"], pins, here.vdd, FIRST_EDGE)
+        start, end = measure.wake_window(time, wave["sleep"], wave["xdut.se"], here.vdd, FIRST_EDGE)
+        supply_up = measure.first_crossing(time, wave["xdut.vddp"], 0.9 * here.vdd, "rise", after=start)
+        reset_off = measure.first_crossing(time, wave["xdut.frst"], here.vdd / 2, "fall", after=start)
+        log(f"after sleep falls: vddp at 90 % {(supply_up - start) * 1e9:.3f} ns, "
+            f"frst falls {(reset_off - start) * 1e9:.3f} ns, se {(end - start) * 1e9:.3f} ns; "
+            f"highest output {pin} at {peak * here.vdd * 1e3:.1f} mV, {(when - start) * 1e9:.3f} ns")
+
     report("wrong_outputs", wrong)
+    if with_sleep:
+        report("wake_peak_pct", round(100 * peak, 2))
     report("checked_outputs", len(cycles) * 22)
     report("trim_code", code)
     report("passing_code", first_pass)

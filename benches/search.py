@@ -67,9 +67,9 @@ def main():
     words = trim_words()
     cycles = sequence(words)
     saves = [node for _, node, _ in traced_signals() if node.startswith("xdut.")]
-    # reltol 1e-3 with a 0.05 ns step limit: at 0.1 ns the run stopped with 'timestep too small' at fs,
-    # 0.65 ns after a clk edge (doc/notes/modes-timestep.md)
-    run = Run(cycles=cycles, code=code, words=words, saves=saves, reltol="1e-3", max_step_ns=0.05)
+    # the error control chooses the step; a run that stops with 'timestep too small' is run again at a
+    # 0.05 ns limit (doc/notes/timestep-too-small.md)
+    run = Run(cycles=cycles, code=code, words=words, saves=saves, reltol="1e-3")
     result = simulate(run, here.folder / "search")
     wave = result.wave
     time = wave["time"]
@@ -90,13 +90,18 @@ def main():
     for k, (cycle, estimate) in enumerate(zip(cycles, estimates)):
         expected = hits(words, cycle.din)
         note = "" if estimate.flags == expected else f", flags {estimate.flags:04x} against {expected:04x}"
-        log(f"model search {k}: {estimate.search_ns:.3f} ns, miss margin {estimate.miss_margin_v * 1e3:.0f} mV{note}")
+        log(f"model search {k}: {estimate.search_ns:.3f} ns, wake outputs {estimate.wake_ns:.3f} ns, "
+            f"miss margin {estimate.miss_margin_v * 1e3:.0f} mV{note}")
     error = model.error_pct([item.search_ns for item in estimates[1:]], elapsed_by_search)
+    wake_error = model.error_pct([item.wake_ns for item in estimates[1:]], wake_by_search)
 
     report("search_time_ns", round(worst * 1e9, 4))
     report("wake_time_ns", round(worst_wake * 1e9, 4))
     report("model_search_time_ns", round(max(item.search_ns for item in estimates[1:]), 4))
     report("model_error_pct", round(error, 2))
+    report("model_wake_time_ns", round(max(item.wake_ns for item in estimates[1:]), 4))
+    report("model_wake_error_pct", round(wake_error, 2))
+    report("model_encode_ns", round(parameters.T_ENCODE, 4))
     report("trim_code", code)
     report("passing_code", first_pass)
     report("block_cpu_s", round(block_cpu, 1))

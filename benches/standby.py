@@ -4,8 +4,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from centam.harness import (Cycle, Run, PERIOD, FIRST_EDGE, SLEEP_DELAY, bench, corner, expected_outputs, hits, log,
-                            outputs, report, simulate, trim_words)
+from centam.harness import (Cycle, Run, PERIOD, FIRST_EDGE, SLEEP_DELAY, WAKE_OUTPUTS, WORDS, bench, corner,
+                            expected_outputs, hits, log, outputs, report, simulate, trim_words)
 from centam import measure
 
 AVERAGE_NS = 20
@@ -20,6 +20,8 @@ WORD = 3
 # Nothing switches while the clock is stopped, so the step may grow to 2 ns there; the searches still take
 # their steps from the error control and the sources' breakpoints.
 MAX_STEP_NS = 2.0
+# the wake window's ends, and the periphery supply and flag reset for the log
+SAVES = ["sleep", "xdut.se", "xdut.vddp", "xdut.frst"]
 
 
 def sequence(words):
@@ -36,7 +38,7 @@ def main():
     here = corner()
     words = trim_words()
     cycles = sequence(words)
-    run = Run(cycles=cycles, code=CODE, words=words, max_step_ns=MAX_STEP_NS, tail_ns=0)
+    run = Run(cycles=cycles, code=CODE, words=words, max_step_ns=MAX_STEP_NS, tail_ns=0, saves=SAVES)
     result = simulate(run, here.folder / "standby")
     time, current = result.wave["time"], -result.wave["vdd#branch"]
 
@@ -62,11 +64,23 @@ def main():
         wrong += errors
         log(f"{what}: flags {seen[0]:04x}, wake outputs {seen[1]:02x}" + (f", {errors} wrong" if errors else ""))
 
+    # highest output from sleep falling to the first se
+    wave = result.wave
+    pins = {name: wave[name] for name in [f"match[{i}]" for i in range(WORDS)] + WAKE_OUTPUTS}
+    peak, pin, when = measure.wake_peak(time, wave["sleep"], wave["xdut.se"], pins, here.vdd, FIRST_EDGE)
+    start, end = measure.wake_window(time, wave["sleep"], wave["xdut.se"], here.vdd, FIRST_EDGE)
+    supply_up = measure.first_crossing(time, wave["xdut.vddp"], 0.9 * here.vdd, "rise", after=start)
+    reset_off = measure.first_crossing(time, wave["xdut.frst"], here.vdd / 2, "fall", after=start)
+    log(f"after sleep falls: vddp at 90 % {(supply_up - start) * 1e9:.3f} ns, "
+        f"frst falls {(reset_off - start) * 1e9:.3f} ns, se {(end - start) * 1e9:.3f} ns; "
+        f"highest output {pin} at {peak * here.vdd * 1e3:.1f} mV, {(when - start) * 1e9:.3f} ns")
+
     sleep_falls = FIRST_EDGE + (asleep_from + SLEEP_CYCLES - 1) * PERIOD + SLEEP_DELAY
     wake = FIRST_EDGE + (len(cycles) - 1) * PERIOD - sleep_falls
     report("leakage_ua", round(sleep * 1e6, 4))
     report("awake_leakage_ua", round(awake * 1e6, 4))
     report("wrong_outputs", wrong)
+    report("wake_peak_pct", round(100 * peak, 2))
     report("wake_ns", round(wake * 1e9, 3))
     report("cpu_s", round(result.cpu_s, 1))
 

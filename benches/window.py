@@ -18,8 +18,8 @@ def main():
     code = replay.max_pass() + GUARD
     words = trim_words()
     cycles = sequence(words)
-    # the search bench's tolerance and step limit
-    run = Run(cycles=cycles, code=code, words=words, reltol="1e-3", max_step_ns=0.05)
+    # the search bench's tolerance
+    run = Run(cycles=cycles, code=code, words=words, reltol="1e-3")
     result = simulate(run, here.folder / "window")
     flag_times, wake_times = timed_searches(result, run, words, here.vdd, f" at code {code}")
     worst_flags, worst_wake = max(flag_times) * 1e-9, max(wake_times) * 1e-9

@@ -4,7 +4,7 @@ import json
 import os
 import re
 import subprocess
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from centam import measure
@@ -34,6 +34,14 @@ def state_node(row, col, name):
 
 class RunError(Exception):
     """An ngspice run that failed or left no usable waveforms."""
+
+
+class StepStop(RunError):
+    """ngspice stopped a transient with 'timestep too small'; cpu_s is what the stopped run took."""
+
+    def __init__(self, message, cpu_s):
+        super().__init__(message)
+        self.cpu_s = cpu_s
 
 
 def trim_words():
@@ -74,6 +82,7 @@ class Run:
     tail_ns: float = 0.0
     saves: list = field(default_factory=list)
     reltol: str | None = None      # looser tolerance for long logic-level runs
+    chgtol: str | None = None      # charge floor of the truncation-error test, for runs judged by counts
     stop_ns: float | None = None   # cut the run short after the first edge
     max_step_ns: float = 0.5
     valid: int | None = None       # valid bits by initial condition; all set when words are given
@@ -163,6 +172,8 @@ def _circuit(run, header, netlist, title, trim_dc=False):
         lines.append(f".option {SOLVER}")
     if run.reltol:
         lines.append(f".option reltol={run.reltol}")
+    if run.chgtol:
+        lines.append(f".option chgtol={run.chgtol}")
     if run.temp:
         lines.append(f".temp {{{run.temp}}}")
 
@@ -293,11 +304,15 @@ def spiceinit():
 @dataclass
 class Result:
     wave: dict
-    cpu_s: float
+    cpu_s: float             # both runs when the first was stopped
     folder: Path
+    reruns: int = 0
 
 
 # ngspice reports these with varying case and still exits 0 after an aborted transient
+STEP_STOP = "timestep too small"
+# the step limit under which every macro transient here has run through
+RERUN_STEP_NS = 0.05
 LOG_FAILURES = ("timestep too small", "simulation(s) aborted", "simulation interrupted", "singular matrix",
                 "error:")
 
@@ -339,23 +354,44 @@ def ngspice(folder, deck, allowed=()):
     text = (folder / "ngspice.log").read_text(errors="replace")
     if code != 0:
         raise RunError(f"ngspice failed in {folder} (exit {code}); see ngspice.log")
-    check_log(text, folder, allowed)
+    try:
+        check_log(text, folder, allowed)
+    except RunError as error:
+        if STEP_STOP in text.lower():
+            raise StepStop(str(error), cpu) from None
+        raise
     return text, cpu
 
 
 def simulate(run, folder, header=None, netlist=None):
-    """Writes and runs one deck in folder and reads its waveforms back."""
+    """Writes and runs one deck in folder and reads its waveforms back.
+
+    A transient that ngspice stops with 'timestep too small' is run once more from the start with
+    the step held to RERUN_STEP_NS and the default charge floor (doc/notes/timestep-too-small.md).
+    """
     header, netlist = _inputs(header, netlist)
     folder = Path(folder)
     wave_file = folder / "wave.dat"
     if wave_file.exists():
         wave_file.unlink()
-    text, cpu = ngspice(folder, deck_text(run, header, netlist))
+    spent, reruns = 0.0, 0
+    try:
+        text, cpu = ngspice(folder, deck_text(run, header, netlist))
+    except StepStop as stop:
+        if run.max_step_ns <= RERUN_STEP_NS and not run.chgtol:
+            raise
+        log(f"{folder.name}: ngspice stopped with 'timestep too small' after {stop.cpu_s:.1f} s of CPU; "
+            f"running it again at a {RERUN_STEP_NS:g} ns step limit")
+        (folder / "ngspice.log").rename(folder / "ngspice.stopped.log")
+        (folder / "deck.sp").rename(folder / "deck.stopped.sp")
+        spent, reruns = stop.cpu_s, 1
+        run = replace(run, max_step_ns=RERUN_STEP_NS, chgtol=None)
+        text, cpu = ngspice(folder, deck_text(run, header, netlist))
     try:
         wave = measure.read_wrdata(wave_file)
     except measure.MeasureError as error:
         raise RunError(f"{folder}: {error}") from None
-    return Result(wave, cpu, folder)
+    return Result(wave, cpu + spent, folder, reruns)
 
 
 def flags(result, when, vdd):

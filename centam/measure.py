@@ -445,6 +445,51 @@ def output_errors(observed, expected):
     return errors + bin(int(wake_seen) ^ int(wake_wanted)).count("1")
 
 
+# wake from sleep
+
+def peak_over(t, waves, window):
+    """The highest level of any wave over window, as (level, name, time); waves maps names to waveforms.
+
+    The window's ends are interpolated, so a level that is already up when it opens counts."""
+    start, end = _window(window, "window")
+    try:
+        items = list(waves.items())
+    except AttributeError as error:
+        raise MeasureError("waves is not a mapping of names to waveforms") from error
+    if not items:
+        raise MeasureError("no waves to search for a peak")
+    best = None
+    for name, wave in items:
+        times, levels = _wave(t, wave, str(name))
+        if start < times[0] or end > times[-1]:
+            raise MeasureError(f"window {start} to {end} is outside the record ({times[0]} to {times[-1]})")
+        inside = (times > start) & (times < end)
+        when = np.concatenate([[start], times[inside], [end]])
+        level = np.concatenate([[np.interp(start, times, levels)], levels[inside], [np.interp(end, times, levels)]])
+        index = int(np.argmax(level))
+        if best is None or level[index] > best[0]:
+            best = (float(level[index]), name, float(when[index]))
+    return best
+
+
+def wake_window(t, sleep, se, vdd, after):
+    """From sleep falling to the first se rising after it. The record must hold exactly one fall of sleep
+    after the time after, which keeps the settling of the bench's own buffers at power-up out."""
+    vdd = _vdd(vdd)
+    falls = _in_window(crossings(t, sleep, vdd / 2, "fall"), after, None)
+    if len(falls) != 1:
+        raise MeasureError(f"{len(falls)} falling edges of sleep after {after}, expected one")
+    start = float(falls[0])
+    return start, first_crossing(t, se, vdd / 2, "rise", after=start)
+
+
+def wake_peak(t, sleep, se, outputs, vdd, after):
+    """The highest level of any output from sleep falling to the first se, as a fraction of vdd, with the
+    output that reached it and when: (fraction, name, time)."""
+    level, name, when = peak_over(t, outputs, wake_window(t, sleep, se, vdd, after))
+    return level / _vdd(vdd), name, when
+
+
 # storage cells
 
 def cell_bit(q, qb, vdd):

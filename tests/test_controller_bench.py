@@ -1,6 +1,7 @@
 """Tests of the controller bench: its parser, its failures, and the planted guard fault."""
 import importlib.util
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -60,7 +61,7 @@ def run_main(monkeypatch, capsys, workdir):
 def test_bench_on_the_project(tmp_path, monkeypatch, capsys):
     status, output = run_main(monkeypatch, capsys, tmp_path)
     assert status == 0, output.err
-    assert output.out == "failures = 0\nreset_unknowns = 0\n"
+    assert re.fullmatch(r"failures = 0\nreset_unknowns = 0\ncpu_s = \d+\.\d\n", output.out)
     assert (tmp_path / "controller_model_tb.log").exists()
     assert (tmp_path / "controller_reset_tb.log").exists()
 
@@ -88,7 +89,8 @@ BOTH = "printf 'failures = 0\\nreset_unknowns = 0\\n'"
 def test_fake_tools_good_output_is_read(tmp_path, fake_tools, monkeypatch, capsys):
     fake_tools(vvp=BOTH)
     status, output = run_main(monkeypatch, capsys, tmp_path / "run")
-    assert (status, output.out) == (0, "failures = 0\nreset_unknowns = 0\n")
+    assert status == 0
+    assert re.fullmatch(r"failures = 0\nreset_unknowns = 0\ncpu_s = \d+\.\d\n", output.out)
 
 
 @pytest.mark.parametrize("iverilog, vvp", [

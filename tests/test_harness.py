@@ -243,3 +243,61 @@ def test_macro_ports_follow_the_macro_port_order():
     assert ports[43] == "match[15]" and ports[58] == "match[0]"
     assert ports[59:] == ["hit", "hit_addr[3]", "hit_addr[2]", "hit_addr[1]", "hit_addr[0]", "multi", "vdd", "0"]
     assert harness.macro_ports("flag_{}")[43] == "flag_15"
+
+
+def fake_spice(outcomes):
+    """An ngspice stand-in: each call takes the next outcome, a StepStop's CPU or a run's CPU, and keeps the deck."""
+    decks = []
+
+    def run(folder, deck, allowed=()):
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "deck.sp").write_text(deck)
+        (folder / "ngspice.log").write_text("log\n")
+        decks.append(deck)
+        kind, cpu = outcomes.pop(0)
+        if kind == "stop":
+            raise harness.StepStop("ngspice: 'timestep too small'", cpu)
+        (folder / "wave.dat").write_text("time clk\n0 0\n1e-9 1.2\n")
+        return "ngspice-45 done\n", cpu
+    return run, decks
+
+
+def test_stopped_transient_runs_again_at_the_step_limit(monkeypatch, tmp_path, corner_files):
+    run_spice, decks = fake_spice([("stop", 30.0), ("run", 100.0)])
+    monkeypatch.setattr(harness, "ngspice", run_spice)
+    run = Run(cycles=[Cycle()], code=0, reltol="1e-3", chgtol="1e-13")
+    result = harness.simulate(run, tmp_path / "function")
+    assert result.cpu_s == 130.0 and result.reruns == 1
+    assert "tran 50p 1.2000e-08 0 0.5n uic" in decks[0] and ".option chgtol=1e-13" in decks[0]
+    assert "tran 50p 1.2000e-08 0 0.05n uic" in decks[1] and "chgtol" not in decks[1]
+    assert (tmp_path / "function" / "ngspice.stopped.log").exists()
+
+
+def test_a_second_stop_fails(monkeypatch, tmp_path, corner_files):
+    run_spice, _ = fake_spice([("stop", 30.0), ("stop", 40.0)])
+    monkeypatch.setattr(harness, "ngspice", run_spice)
+    with pytest.raises(harness.StepStop):
+        harness.simulate(Run(cycles=[Cycle()], code=0), tmp_path / "search")
+
+
+def test_a_stop_at_the_step_limit_is_not_run_again(monkeypatch, tmp_path, corner_files):
+    run_spice, decks = fake_spice([("stop", 30.0), ("run", 100.0)])
+    monkeypatch.setattr(harness, "ngspice", run_spice)
+    with pytest.raises(harness.StepStop):
+        harness.simulate(Run(cycles=[Cycle()], code=0, max_step_ns=0.05), tmp_path / "modes")
+    assert len(decks) == 1
+
+
+def test_ngspice_stop_carries_its_cpu(tmp_path, monkeypatch):
+    script = tmp_path / "ngspice"
+    script.write_text("#!/bin/sh\necho 'doAnalyses: TRAN:  Timestep too small; time = 3.2e-08'\n"
+                      "echo 'tran simulation(s) aborted'\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tmp_path}:{__import__('os').environ['PATH']}")
+    with pytest.raises(harness.StepStop) as stop:
+        harness.ngspice(tmp_path / "run", "* deck\n.end\n")
+    assert stop.value.cpu_s >= 0.0
+    script.write_text("#!/bin/sh\necho 'Error: unknown subckt'\n")
+    with pytest.raises(harness.RunError) as error:
+        harness.ngspice(tmp_path / "run", "* deck\n.end\n")
+    assert not isinstance(error.value, harness.StepStop)

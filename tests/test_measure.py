@@ -430,3 +430,77 @@ def test_settle_time_takes_the_last_wave_to_move():
         measure.settle_time(t, clk, [np.zeros_like(t)], 0.5e-9, 8e-9, 1.2)
     with pytest.raises(measure.MeasureError):
         measure.settle_time(t, clk, [], 0.5e-9, 8e-9, 1.2)
+
+
+# wake peak
+
+# sleep rises at 0.2 ns and falls at 0.5 ns, after a start-up blip; se rises at 2.05 ns, and a second
+# se pulse at 2.5 ns comes after the window
+WAKE_SLEEP = pwl((0, 0.8), (0.02, 0), (0.15, 0), (0.25, 1.2), (0.45, 1.2), (0.55, 0))
+WAKE_SE = pwl((0, 0), (2.0, 0), (2.1, 1.2), (2.3, 1.2), (2.4, 0), (2.5, 0), (2.6, 1.2))
+
+
+def _wake_outputs(first, second):
+    """Two outputs with glitches of 0.3 V and 0.2 V peaking at 1.0 and 1.5 ns, a high level before sleep
+    falls and a flag rising after se."""
+    glitch = pwl((0, 1.2), (0.4, 1.2), (0.5, 0), (0.9, 0), (1.0, 0.3), (1.1, 0))
+    smaller = pwl((0, 0), (1.4, 0), (1.5, 0.2), (1.6, 0))
+    after_se = pwl((0, 0), (2.2, 0), (2.3, 1.2))
+    waves = {first: glitch, second: smaller, "match[3]": after_se}
+    return dict(sorted(waves.items()))
+
+
+@pytest.mark.parametrize("first, second", [("multi", "hit"), ("hit", "multi")])
+def test_wake_peak_takes_the_highest_output_inside_the_window(first, second):
+    fraction, name, when = measure.wake_peak(T, WAKE_SLEEP, WAKE_SE, _wake_outputs(first, second), VDD, 0.1 * NS)
+    assert fraction == pytest.approx(0.25, abs=1e-6)
+    assert name == first
+    assert when == pytest.approx(1.0 * NS, abs=0.5 * PS)
+    reordered = dict(reversed(list(_wake_outputs(first, second).items())))
+    fraction, name, _ = measure.wake_peak(T, WAKE_SLEEP, WAKE_SE, reordered, VDD, 0.1 * NS)
+    assert (fraction, name) == (pytest.approx(0.25, abs=1e-6), first)
+
+
+def test_wake_peak_window_is_sleep_falling_to_the_first_se():
+    start, end = measure.wake_window(T, WAKE_SLEEP, WAKE_SE, VDD, 0.1 * NS)
+    assert start == pytest.approx(0.5 * NS, abs=0.01 * PS)
+    assert end == pytest.approx(2.05 * NS, abs=0.01 * PS)
+    # a level already up when the window opens counts
+    level, name, when = measure.peak_over(T, {"hit": RAMP_DOWN}, (0.5 * NS, 2.0 * NS))
+    assert (level, name, when) == (pytest.approx(0.6), "hit", pytest.approx(0.5 * NS))
+
+
+def test_wake_peak_refuses_missing_or_garbled_inputs():
+    outputs = _wake_outputs("multi", "hit")
+    after = 0.1 * NS
+    with pytest.raises(MeasureError):
+        measure.wake_peak(T, np.zeros(len(T)), WAKE_SE, outputs, VDD, after)
+    # the start-up blip is a fall too, so it must be left out
+    with pytest.raises(MeasureError):
+        measure.wake_peak(T, WAKE_SLEEP, WAKE_SE, outputs, VDD, 0.0)
+    two_sleeps = pwl((0, 0), (0.3, 0), (0.4, 1.2), (0.5, 0), (1.0, 0), (1.1, 1.2), (1.5, 1.2), (1.6, 0))
+    with pytest.raises(MeasureError):
+        measure.wake_peak(T, two_sleeps, WAKE_SE, outputs, VDD, after)
+    with pytest.raises(MeasureError):
+        measure.wake_peak(T, WAKE_SLEEP, np.zeros(len(T)), outputs, VDD, after)
+    with pytest.raises(MeasureError):
+        measure.wake_peak(T, WAKE_SLEEP, WAKE_SE, {}, VDD, after)
+    with pytest.raises(MeasureError):
+        measure.wake_peak(T, WAKE_SLEEP, WAKE_SE, list(outputs.values()), VDD, after)
+    garbled = dict(outputs)
+    garbled["hit"] = garbled["hit"].copy()
+    garbled["hit"][1200] = np.nan
+    with pytest.raises(MeasureError):
+        measure.wake_peak(T, WAKE_SLEEP, WAKE_SE, garbled, VDD, after)
+    with pytest.raises(MeasureError):
+        measure.wake_peak(T, WAKE_SLEEP, WAKE_SE, {"hit": outputs["hit"][:-1]}, VDD, after)
+    with pytest.raises(MeasureError):
+        measure.wake_peak(T, WAKE_SLEEP, WAKE_SE, outputs, 0.0, after)
+    with pytest.raises(MeasureError):
+        measure.wake_peak(T, WAKE_SLEEP, WAKE_SE, outputs, VDD, "x")
+
+
+@pytest.mark.parametrize("window", [(2.0 * NS, 1.0 * NS), (1.0 * NS, 1.0 * NS), (-1 * NS, 1 * NS), (1 * NS, 4 * NS)])
+def test_peak_over_refuses_a_bad_window(window):
+    with pytest.raises(MeasureError):
+        measure.peak_over(T, {"hit": TRIANGLE}, window)

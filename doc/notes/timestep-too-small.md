@@ -1,0 +1,55 @@
+# 'Timestep too small' is not the clock buffer's
+
+## What failed
+
+Since the modes were added, macro transients at reltol 1e-3 stopped now and then with "Timestep too
+small ... trouble with node xbclk.net1", the inner node of the bench's clock buffer (an sg13g2_buf_4 on
+the bench supply). The search, window, modes and function benches were given a 0.05 ns step limit to
+get past it (modes-timestep.md), which made the function bench the longest run of the sign-off.
+
+## What the node name means
+
+ngspice names the first node, in its own node order, that fails the Newton voltage test when the step
+has been cut below its least step. The bench's sources and buffers come first in our decks, so that is
+always a node of the bench's clock buffer. We checked this on one stopped run (the search sequence at fs,
+stopped at 32.650 ns, reproduced exactly from the deck of the baseline commit) and on one that stops
+within 0.31 ns of the start (the function sequence at tt with chgtol 1e-12), by moving lines of the deck
+and nothing else:
+
+| deck order | node named | stop |
+|---|---|---|
+| bench sources and buffers first (as the harness writes them) | xbclk.net1 | 0.307376 ns |
+| the macro first | xdut.xctl.ckn (control's first inner node) | 0.307376 ns |
+| the flag load buffers first | xload0.net1 | 0.307376 ns |
+| a 50 ohm source resistance ahead of the clock buffer | n_clkr (the buffer's input) | 32.6496 ns |
+
+The stop is the same time point whatever node is named. After a failed Newton iteration ngspice divides
+the step by eight and tries again from the last accepted point; every retry here ran into the iteration
+limit (1313 iterations on the last time point) until the step was 6e-22 s. At such steps the charge terms
+of every capacitor dominate the matrix and a small inconsistency in any device's charge moves every node
+by more than vntol, so all nodes fail and the first one is reported. A deck of three kit cells at rest,
+run on with its step held to 1e-20 s, stopped the same way at 1.6e-24 s.
+
+## What did not change it
+
+Each of these reran the stopped search run at fs (32.650 ns) or the early stop at tt (0.307 ns) and
+stopped at the same time point: itl4 = 50, rshunt = 1e12, vntol 1e-5 and 1e-4, abstol 1e-10, gmin 1e-10,
+method = trap, the Sparse solver in place of KLU, a 1 fF capacitor on the buffer's inner node, the buffer
+copied with its junction areas left to the model and with one finger on its input PMOS, and the trim
+bank's unit capacitors without the kit's 55 mOhm series resistor. The clock buffer changed for a buf_8
+ran through, as did chgtol 1e-13, but chgtol 1e-12 stopped within 0.31 ns of the start and chgtol 1e-13
+stopped a sense sample at tt at 12.9 ns. On the whole function sequence at tt, chgtol 1e-13 stopped at
+0.377 ns with no step limit and at 222.7 ns with a 0.1 ns limit, and ran through with the 0.05 ns limit
+(verification-cost.md). The early stops come in the power-up from the initial conditions: with the
+periphery supply, the matchlines and rml also started at the supply, the same deck got past the first
+nanosecond, but it stopped at 3.46 ns instead. What starts the spiral depends on where the error
+control happens to put the steps, not on one device, and we did not find a setting that removes it.
+
+## Fix
+
+The harness runs a transient that ngspice stops this way once more, from the start, with the step held
+to 0.05 ns and the default charge floor, the settings under which every macro transient here has run
+through. The rerun is logged in the bench's output, its CPU is added to the bench's, and a second stop
+fails the bench. The search and window benches let the error control choose the step again. The
+function and modes benches keep the 0.05 ns limit, because without it the function bench stopped in
+both of the two runs tried, and they gain their speed from the charge floor instead.

@@ -1,0 +1,92 @@
+# Verification cost
+
+## Where the CPU goes
+
+Every macro run costs about the same per nanosecond of circuit time: some 5,000 PSP devices are
+evaluated at every Newton iteration, and the model evaluation is about 85 % of a transient's time
+("Transient load time" against "Transient analysis time" in ngspice's rusage). Parsing and expanding
+the macro costs another 14 to 20 s per ngspice process, most of it in the kit's MOS wrapper, which
+includes its parameter file inside every instance. So a run gets cheaper only with fewer time points,
+fewer iterations per point, or fewer processes.
+
+The levers below were measured one at a time with `signoff sim` on the same netlist (the macro with
+the wire loads on rml and the flags and the clamps held by frst, extracted core). CPU is ngspice's own
+time as the bench prints it. The machine was shared with other runs, so CPU times carry 10 to 30 % of
+noise between runs made at different times; each A/B pair was run side by side.
+
+## Step limit and charge floor of the long runs
+
+The function, modes, search and window benches held the step to 0.05 ns after 'timestep too small'
+stops. The stop is not the clock buffer's (timestep-too-small.md), and it reappears at every looser
+setting that was tried on the function bench, so the limit stays where nothing else held:
+
+| function bench at tt | first run | CPU | correct_flags |
+|---|---|---|---|
+| reltol 1e-3, chgtol 1e-13, 0.5 ns | stopped at 0.377 ns after 60 s, run again at 0.05 ns with the default floor (the settings before) | 2097 s in all | 512 |
+| reltol 1e-3, chgtol 1e-13, 0.1 ns | stopped at 222.7 ns after 629 s, run again as above | 2540 s in all | 512 |
+| reltol 1e-3, chgtol 1e-13, 0.05 ns | ran through | 1685 s | 512 |
+
+The first 14 cycles of the same sequence, run by hand at tt, gave the split behind this: 3898 time
+points and 13,033 iterations at 0.05 ns, 3104 and 10,455 with chgtol 1e-13 (1 rejected point against
+331), and 1119 and 7296 with chgtol 1e-13 and no step limit. The charge floor is what the truncation
+error test allows on each charge (reltol times chgtol when the charge is smaller than chgtol), and
+1e-14 rejects steps on nodes that move by microvolts. It also moves timing: sense enable in the same
+14 cycles came 27 ps later with chgtol 1e-13, about 2 %. So it is kept only where the figures are
+counts: the function bench, and the modes bench at tt (at ss it also reports the wake peak, a level,
+and keeps the default).
+
+The search and window benches had their step limit taken off. At tt the search bench gave
+search_time_ns 1.4097 against 1.4096 and wake_time_ns 1.8442 against 1.8434 (0.04 %), the model
+figures within 0.01 %, and its macro transient took 290 s against 367 s. A run that stops is run once
+more at 0.05 ns by the harness.
+
+## Tolerance of the sense transient
+
+The sense transient ran at the header's reltol 1e-4. Five samples at tt and at ss, each pair run side by
+side:
+
+| corner, setting | match_margin_mv | miss_margin_mv | se_slack_ps | CPU a sample |
+|---|---|---|---|---|
+| tt, reltol 1e-4 (before) | 508.3 | 544.8 | 334.4 | 294 to 309 s |
+| tt, reltol 2e-4 | 509.6 | 544.5 | 333.1 | 223 to 231 s |
+| tt, chgtol 3e-14 | 505.9 | 542.9 | 330.7 | 212 to 217 s |
+| tt, chgtol 1e-13 | stopped in sample 2 | | | 155 to 160 s |
+| tt, reltol 1e-3 | stopped in sample 1 | | | |
+| ss, reltol 1e-4 (before) | 449.0 | 559.0 | 682.3 | 334 to 339 s |
+| ss, reltol 2e-4 | 450.5 | 557.4 | 678.8 | 282 to 291 s |
+
+The figures are the rows' worst over the five samples. At tt the reltol 2e-4 and chgtol 3e-14 runs applied
+the tolerance to the trim sweep as well; the ss run applied it to the sense transient alone, which is
+what the bench now does. reltol 2e-4 moved every row's figure by at most 0.5 % (the most any one sample
+moved was 1.1 %, se slack of sample 4 at tt, not the worst sample), and chgtol 3e-14 moved se slack by
+1.1 %, so only reltol 2e-4 is kept. Every sample passed at code 0 in every run. The trim sweep keeps
+1e-4, because its code-0 decision sits within numerical tolerance of the capture boundary at some
+corners (code0-after-extraction.md).
+
+## Encoder block run
+
+The model's T_ENCODE block run stepped 35 flag words at a 5 ns period, with every matchline that missed
+ramping down and precharging again in each step, and held its step to 50 ps. It took 225 s at tt and
+458 s at ss, more than the rest of the block runs. It now steps each flag alone in turn (20 words, so
+every flag still rises and falls once and every address bit moves both ways), keeps a matchline low
+across consecutive misses, so that only the latches whose flag changes switch, and lets the error
+control choose the step. With the held matchlines and a 3 ns period, T_ENCODE at tt went from 0.4412
+to 0.4408 ns (0.09 %) and the run took 178 s; at ss the 3 ns period alone gave 0.7137 against 0.7142 ns.
+In the clean-clone run K the 3 ns period broke the planted flag_driver_length fault: its slowed
+flags had not settled by the event's read point, so the block run failed instead of the fault's row,
+and the fault was reported as not caught. The period is now sized from the capture run's flag delays
+(se, the slower flag edge and 1.5 ns for the encoder and the read, in whole half nanoseconds, at least
+3 ns), which keeps 3 ns for the circuit as drawn and gives the slowed flags room.
+
+## Not changed
+
+The trim sweeps (every macro bench runs one per corner or sample) keep reltol 1e-4 for the reason above.
+A sweep and the run after it cannot share one ngspice process, because their cells start from different
+words and ngspice takes initial conditions only at a fresh expansion; `alterparam` with `reset`
+expands the netlist again: on the macro a reset and a 0.2 ns transient took 15.8 s, where a whole new
+process with the same transient took 14.9 s. The pins bench at reltol 2e-4 (in its own
+deck, against the header's 1e-4) stopped at ss with a captured output at 0.735 V, neither low nor high,
+where the run at 1e-4 gave hold_ps -259.0 in 740.6 s, so it keeps the header's tolerance. The cosimulation keeps its 0.1 ns step
+limit and the default charge floor: at ss it gave fuse code 3 in 1049.5 s of transient CPU, 979.2 s with
+no step limit (7 % less, not worth a run that has no rerun), and with chgtol 1e-13 it stopped with
+'timestep too small'. The power, standby and write benches are as they were.
