@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from centam import measure
-from centam.harness import (KEY, NETLIST, WORDS, Cycle, Run, RunError, _circuit, _inputs, _quoted, _tran,
-                            ngspice)
+from centam.harness import (KEY, NETLIST, WAKE_OUTPUTS, WORDS, Cycle, Run, RunError, _circuit, _inputs, _quoted,
+                            _tran, ngspice)
 
 # the search path is timed at these two codes and taken as linear in between
 LOW_CODE = 0
@@ -38,6 +38,7 @@ class ModelParameters:
     T_CAPTURE: float
     T_FLAG_FALL: float
     T_FLAG_RISE: float
+    T_ENCODE: float
     I_MISS: float
     C_ML: float
     V_TRIP: float
@@ -297,7 +298,8 @@ def capture_deck_text(header, netlist, supply, temp, vdd, v_trip, delays, se_del
         rml_points.append(f"{up:.5e} 0 {up + 0.2e-9:.5e} {{supply}}")
     lines.append(f"Vrml rml 0 PWL({' '.join(rml_points)})")
     lines.append("xse rml pre_b se_en se vdd 0 se_gen")
-    lines.append("xwire se pre_b sen wen 0 0 0 wire_loads")
+    flags = " ".join(f"match{word}" for word in reversed(range(WORDS)))
+    lines.append(f"xwire se pre_b sen wen 0 0 rml {flags} 0 wire_loads")
     lines.append("Vsen sen 0 0")
     lines.append("Vwen wen 0 0")
 
@@ -395,6 +397,192 @@ def run_capture(folder, supply, temp, vdd, v_trip, times, log, header=None, netl
     return result, cpu
 
 
+# encoder delay: flag edges through the hit encoder to the wake pins
+
+ENCODE_PERIOD_NS = 3.0
+# time after the flags for the encoder to settle and for the read before the next edge
+ENCODE_SETTLE_NS = 1.5
+# both ends of the array together, which raises multi
+PAIR = (1 << (WORDS - 1)) | 1
+
+
+def encode_events():
+    """Flag words of the encoder run: all low, every word's flag alone in turn (so each flag rises and falls
+    once and every address bit moves both ways), all low, the pair and all low again."""
+    return [0] + [1 << word for word in range(WORDS)] + [0, PAIR, 0]
+
+
+def _node(name):
+    return name.replace("[", "").replace("]", "")
+
+
+def instance(netlist_text, cell, name, nets):
+    """An instance line of cell with its ports taken by name from the cell's .subckt line in netlist_text,
+    so that the deck follows a redrawn block. nets maps each port to a net."""
+    joined = re.sub(r"\n\+", " ", netlist_text)
+    found = re.findall(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", joined, re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise RunError(f"{len(found)} .subckt lines of {cell} in the netlist, expected one")
+    ports = found[0].split()
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise RunError(f"{cell} has ports {missing} that the deck does not drive")
+    return f"{name} {' '.join(nets[port] for port in ports)} {cell}"
+
+
+def encode_deck_text(header, netlist, supply, temp, vdd, v_trip, events, se_delay, miss_slope, rml_slope,
+                     period=ENCODE_PERIOD_NS * 1e-9):
+    """se_gen, 16 sense latches and the hit encoder, with the flag and wake pin loads of the macro benches,
+    one evaluate an event.
+
+    A word that misses in an event has its matchline cross v_trip 1 ns before the expected se, and a word
+    that hits holds its matchline at the supply. Returns the deck and the clock edges."""
+    cells = Path(netlist).read_text()
+    edges = [EDGE_NS * 1e-9 + k * period for k in range(len(events))]
+    lines = ["* centam hit encoder delay after the flags",
+             f".include {header}", f".include {netlist}",
+             f".param supply = {{{supply}}}"]
+    if temp:
+        lines.append(f".temp {{{temp}}}")
+    lines += ["Vdd vdd 0 {supply}", "Vbench vbench 0 {supply}"]
+
+    # phases, and rml falling at the path's slope in each evaluate
+    phase, rml_points = [], ["0 {supply}"]
+    for edge in edges:
+        phase += [f"{edge:.5e} 0 {edge + 50e-12:.5e} {{supply}}",
+                  f"{edge + period / 2:.5e} {{supply}} {edge + period / 2 + 50e-12:.5e} 0"]
+        rml_points.append(_ramp_down(edge + RML_START_NS * 1e-9, rml_slope, vdd))
+        up = edge + period / 2 + 0.2e-9
+        rml_points.append(f"{up:.5e} 0 {up + 0.2e-9:.5e} {{supply}}")
+    lines.append(f"Vphase n_phase 0 PWL(0 0 {' '.join(phase)})")
+    lines.append("Xpre pre_b n_phase vbench 0 sg13g2_buf_4")
+    lines.append("Xseen se_en n_phase vbench 0 sg13g2_buf_1")
+    lines.append(f"Vrml rml 0 PWL({' '.join(rml_points)})")
+    lines.append("xse rml pre_b se_en se vdd 0 se_gen")
+    flags = " ".join(f"match{word}" for word in reversed(range(WORDS)))
+    lines.append(f"xwire se pre_b sen wen 0 0 rml {flags} 0 wire_loads")
+    lines += ["Vsen sen 0 0", "Vwen wen 0 0"]
+
+    # matchlines and latches
+    # A word that misses in the next event too keeps its matchline low through restore, so only the
+    # latches whose flag changes switch and the run stays short.
+    lead = (vdd - v_trip) / rml_slope + se_delay - CLEAR_MISS_NS * 1e-9
+    for word in range(WORDS):
+        points = ["0 {supply}"]
+        low = False
+        for k, (edge, event) in enumerate(zip(edges, events)):
+            if (event >> word) & 1:
+                continue
+            if not low:
+                cross = edge + RML_START_NS * 1e-9 + lead
+                points.append(_ramp_down(cross - (vdd - v_trip) / miss_slope, miss_slope, vdd))
+            low = k + 1 < len(events) and not (events[k + 1] >> word) & 1
+            if not low:
+                up = edge + period / 2 + 0.2e-9
+                points.append(f"{up:.5e} 0 {up + 0.2e-9:.5e} {{supply}}")
+        lines.append(f"Vml{word} ml{word} 0 PWL({' '.join(points)})")
+        lines.append(instance(cells, "sense_latch", f"xlatch{word}",
+                              {"ml": f"ml{word}", "pre_b": "pre_b", "se": "se", "clr": "0", "frst": "0",
+                               "match": f"match{word}", "vdd": "vdd", "vss": "0"}))
+        lines.append(f"xload{word} out{word} match{word} vbench 0 sg13g2_buf_2")
+        lines.append(f"Cload{word} match{word} 0 20f")
+
+    # encoder and wake pin loads
+    nets = {f"match[{word}]": f"match{word}" for word in range(WORDS)}
+    nets.update({name: _node(name) for name in WAKE_OUTPUTS})
+    nets.update({"vdd": "vdd", "vss": "0"})
+    lines.append(instance(cells, "hit_encoder", "xenc", nets))
+    for k, name in enumerate(WAKE_OUTPUTS):
+        lines.append(f"xwload{k} wake_out{k} {_node(name)} vbench 0 sg13g2_buf_2")
+        lines.append(f"Cwload{k} {_node(name)} 0 20f")
+
+    saves = " ".join(["v(se)"] + [f"v(match{word})" for word in range(WORDS)]
+                     + [f"v({_node(name)})" for name in WAKE_OUTPUTS])
+    stop = edges[-1] + period
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"save {saves.replace('v(', '').replace(')', '')}",
+              f"tran 20p {stop:.5e} 0 0.5n",
+              f"wrdata encode.dat {saves}",
+              "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", edges
+
+
+@dataclass
+class Encode:
+    t_encode: float     # longest delay from the last flag edge of an event to its last wake output edge, s
+    delays: list        # that delay in each timed event, s
+    worst: int          # the event that gave it
+
+
+def encode_result(wave, edges, events, vdd):
+    """Delay from the flags to hit, hit_addr and multi in each event, with every output checked at its end.
+
+    An event is timed after its se, from the last half-supply crossing of the flags that change to the last
+    half-supply crossing of any wake output before the next edge. The first event, from power-up, is only
+    checked."""
+    if len(edges) != len(events) or len(events) < 2:
+        raise measure.MeasureError(f"{len(edges)} edges for {len(events)} events")
+    t = wave["time"]
+    flag_waves = [wave[f"v(match{word})"] for word in range(WORDS)]
+    wake_waves = [wave[f"v({_node(name)})"] for name in WAKE_OUTPUTS]
+    delays = []
+    for k, (edge, event) in enumerate(zip(edges, events)):
+        end = edges[k + 1] if k + 1 < len(edges) else float(t[-1])
+        read = end - 0.2e-9
+        flags = measure.flag_word(t, flag_waves, read, vdd)
+        levels = [measure.logic_level(measure.value_at(t, output, read), vdd) for output in wake_waves]
+        seen = (levels[0], sum(bit << i for i, bit in enumerate(levels[1:5])), levels[5])
+        if flags != event or seen != measure.wake_outputs(event):
+            raise measure.MeasureError(f"event {k}: flags {flags:04x}, hit, hit_addr and multi {seen}, "
+                                       f"expected {event:04x} and {measure.wake_outputs(event)}")
+        if k == 0:
+            continue
+
+        changed = event ^ events[k - 1]
+        if not changed:
+            raise measure.MeasureError(f"event {k} changes no flag")
+        se = measure.first_crossing(t, wave["v(se)"], vdd / 2, "rise", after=edge, before=end)
+        flag_edge = max(measure.last_crossing(t, flag_waves[word], vdd / 2, after=se, before=end)
+                        for word in range(WORDS) if (changed >> word) & 1)
+        moves = [measure.crossings(t, output, vdd / 2, direction)
+                 for output in wake_waves for direction in ("rise", "fall")]
+        moves = np.concatenate(moves)
+        moves = moves[(moves >= se) & (moves <= end)]
+        if len(moves) == 0:
+            raise measure.MeasureError(f"event {k}: no wake output moved")
+        delays.append(float(moves.max()) - flag_edge)
+    worst = int(np.argmax(delays))
+    return Encode(delays[worst], delays, worst + 1)
+
+
+def encode_period(se_after_edge, flag_delay):
+    """The event period of the encoder run: se, the flags and the encoder's settling inside one period, in
+    whole half nanoseconds and never below ENCODE_PERIOD_NS, so that slow flags still settle before the
+    read."""
+    if not (se_after_edge > 0 and flag_delay > 0):
+        raise RunError(f"se {se_after_edge} s and flag delay {flag_delay} s cannot size the encoder run")
+    needed = se_after_edge + flag_delay + ENCODE_SETTLE_NS * 1e-9
+    return max(ENCODE_PERIOD_NS * 1e-9, math.ceil(needed / 0.5e-9 - 1e-6) * 0.5e-9)
+
+
+def run_encode(folder, supply, temp, vdd, v_trip, times, capture, log, header=None, netlist=None):
+    header, netlist = _inputs(header, netlist)
+    folder = Path(folder) / "encode"
+    folder.mkdir(parents=True, exist_ok=True)
+    events = encode_events()
+    se_after = RML_START_NS * 1e-9 + (vdd - v_trip) / times.rml_slope + times.t_se[LOW_CODE]
+    period = encode_period(se_after, max(capture.t_flag_rise, capture.t_flag_fall))
+    deck, edges = encode_deck_text(header, netlist, supply, temp, vdd, v_trip, events, times.t_se[LOW_CODE],
+                                   times.miss_slope, times.rml_slope, period)
+    (folder / "encode.dat").unlink(missing_ok=True)
+    text, cpu = ngspice(folder, deck)
+    result = encode_result(measure.read_wrdata(folder / "encode.dat"), edges, events, vdd)
+    log(f"encoder: {min(result.delays) * 1e12:.1f} to {result.t_encode * 1e12:.1f} ps after the flags, "
+        f"longest at event {result.worst} (flags {events[result.worst - 1]:04x} to {events[result.worst]:04x}), "
+        f"{period * 1e9:.1f} ns a step, {cpu:.1f} s CPU")
+    return result, cpu
+
+
 # all together
 
 def model_parameters(folder, supply, temp, supply_value, log, header=None, netlist=None):
@@ -403,6 +591,8 @@ def model_parameters(folder, supply, temp, supply_value, log, header=None, netli
     v_trip, i_miss, cpu_dc = run_dc(folder, supply, temp, supply_value, log, header, netlist)
     times, cpu_path = run_path(folder, supply, temp, supply_value, v_trip, log, header, netlist)
     capture, cpu_capture = run_capture(folder, supply, temp, supply_value, v_trip, times, log, header, netlist)
+    encode, cpu_encode = run_encode(folder, supply, temp, supply_value, v_trip, times, capture, log, header,
+                                    netlist)
 
     # The detector slows as rml's slope falls with the code, so the step is taken from the search line
     # to se, and t_se is exact at codes 0 and 15.
@@ -414,9 +604,10 @@ def model_parameters(folder, supply, temp, supply_value, log, header=None, netli
         VDD=supply_value, T_CQ=times.t_cq * ns, T_SL=times.t_sl * ns,
         T_REP0=times.t_rep[LOW_CODE] * ns, T_STEP=step * ns, T_SE=times.t_se[LOW_CODE] * ns,
         T_CAPTURE=capture.t_capture * ns, T_FLAG_FALL=capture.t_flag_fall * ns, T_FLAG_RISE=capture.t_flag_rise * ns,
+        T_ENCODE=encode.t_encode * ns,
         I_MISS=i_miss * 1e6, C_ML=c_ml * 1e15, V_TRIP=v_trip, V_DROOP=times.droop)
     for line in parameters.lines():
         log(f"model {line}")
     if not all(math.isfinite(getattr(parameters, item.name)) for item in fields(parameters)):
         raise RunError(f"a model parameter is not finite: {parameters}")
-    return parameters, cpu_dc + cpu_path + cpu_capture
+    return parameters, cpu_dc + cpu_path + cpu_capture + cpu_encode

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "rtl" / "centam_model.sv"
 TIMEOUT_S = 120
 
-RESULT = re.compile(r"^model search (\d+) code=(\d+) flags=([0-9a-fA-F]{4}) search_ns=(\S+) "
+RESULT = re.compile(r"^model search (\d+) code=(\d+) flags=([0-9a-fA-F]{4}) search_ns=(\S+) wake_ns=(\S+) "
                     r"miss_margin_v=(\S+) match_margin_v=(\S+)\s*$", re.MULTILINE)
 
 
@@ -21,6 +21,7 @@ class ModelSearch:
     code: int
     flags: int
     search_ns: float
+    wake_ns: float
     miss_margin_v: float
     match_margin_v: float
 
@@ -61,9 +62,9 @@ def bench_text(parameters, words, keys, code, masks=None):
                   "        @(posedge clk); #1;",
                   "        search = 0;",
                   "        #7;",
-                  f'        $display("model search {index} code=%0d flags=%h search_ns=%0.4f miss_margin_v=%0.4f '
-                  f'match_margin_v=%0.4f", model.code, match, model.search_ns, model.miss_margin_v, '
-                  'model.match_margin_v);',
+                  f'        $display("model search {index} code=%0d flags=%h search_ns=%0.4f wake_ns=%0.4f '
+                  f'miss_margin_v=%0.4f match_margin_v=%0.4f", model.code, match, model.search_ns, model.wake_ns, '
+                  'model.miss_margin_v, model.match_margin_v);',
                   "        @(posedge clk); #1;"]
     lines += ["        $finish;", "    end", "endmodule"]
     return "\n".join(lines) + "\n"
@@ -76,7 +77,7 @@ def parse(text, count):
         if index in found:
             raise RunError(f"model search {index} printed twice")
         try:
-            values = [float(match.group(k)) for k in (4, 5, 6)]
+            values = [float(match.group(k)) for k in (4, 5, 6, 7)]
         except ValueError:
             raise RunError(f"model search {index}: garbled figures in '{match.group(0)}'") from None
         found[index] = ModelSearch(int(match.group(2)), int(match.group(3), 16), *values)
@@ -100,9 +101,9 @@ def run_searches(parameters, words, keys, code, folder, masks=None):
 
 
 def error_pct(model, transistors):
-    """The largest difference of model and transistor search times, in % of the transistors', over searches."""
+    """The largest difference of model and transistor times, in % of the transistors', over searches."""
     if len(model) != len(transistors) or not model:
-        raise RunError(f"{len(model)} model search times against {len(transistors)} transistor ones")
+        raise RunError(f"{len(model)} model times against {len(transistors)} transistor ones")
     worst = 0.0
     for index, (estimate, measured) in enumerate(zip(model, transistors)):
         if not measured > 0 or not estimate > 0:

@@ -56,6 +56,7 @@ module centam_model #(
 
     // observables of the last search
     real    search_ns;
+    real    wake_ns;
     real    miss_margin_v;
     real    match_margin_v;
     real    t_se_ns;
@@ -65,6 +66,13 @@ module centam_model #(
 
     // time by which every scheduled flag and encoder change has landed
     realtime settled;
+
+    // clk edge of the search whose outputs are on their way (negative for any other operation), and the
+    // encoder outputs last scheduled
+    realtime    search_at;
+    logic       hit_next;
+    logic [3:0] addr_next;
+    logic       multi_next;
 
     function automatic real larger(real a, real b);
         return a > b ? a : b;
@@ -82,6 +90,7 @@ module centam_model #(
         hit_addr       = 4'hx;
         multi          = 1'bx;
         search_ns      = 0.0;
+        wake_ns        = 0.0;
         miss_margin_v  = NO_WORD;
         match_margin_v = NO_WORD;
         t_se_ns        = 0.0;
@@ -89,6 +98,10 @@ module centam_model #(
         searches       = 0;
         clears         = 0;
         settled        = 0.0;
+        search_at      = -1.0;
+        hit_next       = 1'bx;
+        addr_next      = 4'hx;
+        multi_next     = 1'bx;
     end
 
     // input and trim latches, open while clk is low
@@ -112,6 +125,7 @@ module centam_model #(
         // Sleep needs a stopped clock, so an edge in sleep gives unknown flags
         // rather than a guess at what the macro does.
         state = sleep;
+        search_at = -1.0;
         if (state !== 1'b0) begin
             flags = 16'hxxxx;
             match = 16'hxxxx;
@@ -126,8 +140,10 @@ module centam_model #(
             words[addr_in] = din_in;
             valid[addr_in] = 1'b1;
         end else if (search_in && !write_in) begin
-            code = trim_in;
-            t_sl = T_CQ + T_SL;
+            code      = trim_in;
+            search_at = $realtime;
+            wake_ns   = 0.0;
+            t_sl      = T_CQ + T_SL;
             t_se = t_sl + T_REP0 + code * T_STEP + T_SE;
 
             // column 15 has no mask bit
@@ -182,6 +198,7 @@ module centam_model #(
     // still on its way would land afterwards, so entry before the outputs have
     // settled, or with clk high, leaves them unknown.
     always @(posedge sleep) begin : sleep_entry
+        search_at = -1.0;
         if ($realtime < settled || clk !== 1'b0) begin
             flags    = 16'hxxxx;
             match    = 16'hxxxx;
@@ -195,12 +212,16 @@ module centam_model #(
             hit_addr = 4'd0;
             multi    = 1'b0;
         end
+        hit_next   = hit;
+        addr_next  = hit_addr;
+        multi_next = multi;
     end
 
     // hit, lowest matching word and more than one match
     always @(match) begin : encode
         logic [15:0] flags_now;
         logic [3:0]  lowest;
+        logic        any, several;
         integer      count;
 
         flags_now = match;
@@ -211,14 +232,25 @@ module centam_model #(
                 lowest = 4'(word);
 
         if ($isunknown(flags_now)) begin
-            hit      <= #(T_ENCODE) 1'bx;
-            hit_addr <= #(T_ENCODE) 4'hx;
-            multi    <= #(T_ENCODE) 1'bx;
+            any     = 1'bx;
+            lowest  = 4'hx;
+            several = 1'bx;
         end else begin
-            hit      <= #(T_ENCODE) count > 0;
-            hit_addr <= #(T_ENCODE) lowest;
-            multi    <= #(T_ENCODE) count > 1;
+            any     = count > 0;
+            several = count > 1;
         end
+
+        // a search's wake time counts only the changes that reach the pins
+        if (any !== hit_next || lowest !== addr_next || several !== multi_next) begin
+            if (search_at >= 0.0)
+                wake_ns = larger(wake_ns, $realtime - search_at + T_ENCODE);
+            hit_next   = any;
+            addr_next  = lowest;
+            multi_next = several;
+        end
+        hit      <= #(T_ENCODE) any;
+        hit_addr <= #(T_ENCODE) lowest;
+        multi    <= #(T_ENCODE) several;
     end
 
 endmodule

@@ -132,9 +132,116 @@ def test_capture_grid_out_of_order_or_without_a_hit_fails():
 
 def test_model_parameters_give_the_search_path_sum():
     parameters = blocks.ModelParameters(VDD=1.2, T_CQ=0.3, T_SL=0.1, T_REP0=0.2, T_STEP=0.05, T_SE=0.25,
-                                        T_CAPTURE=0.1, T_FLAG_FALL=0.2, T_FLAG_RISE=0.24, I_MISS=90,
-                                        C_ML=40, V_TRIP=0.65, V_DROOP=0.03)
+                                        T_CAPTURE=0.1, T_FLAG_FALL=0.2, T_FLAG_RISE=0.24, T_ENCODE=0.45,
+                                        I_MISS=90, C_ML=40, V_TRIP=0.65, V_DROOP=0.03)
     assert parameters.t_se(0) == pytest.approx(0.85)
     assert parameters.t_se(4) == pytest.approx(1.05)
     assert ".T_STEP(0.05)" in parameters.overrides()
+    assert ".T_ENCODE(0.45)" in parameters.overrides()
     assert parameters.overrides().startswith(".VDD(1.2), .T_CQ(0.3)")
+
+
+# encoder run
+
+ENCODER = """* cells
+.subckt hit_encoder match[1] match[0] hit
++ hit_addr[0] multi vdd vss
+.ends
+"""
+
+
+def test_instance_takes_ports_by_name():
+    nets = {"match[1]": "m1", "match[0]": "m0", "hit": "h", "hit_addr[0]": "a0", "multi": "mu", "vdd": "vdd",
+            "vss": "0", "unused": "x"}
+    assert blocks.instance(ENCODER, "hit_encoder", "xenc", nets) == "xenc m1 m0 h a0 mu vdd 0 hit_encoder"
+
+
+def test_instance_refuses_an_undriven_port_or_a_missing_cell():
+    with pytest.raises(RunError):
+        blocks.instance(ENCODER, "hit_encoder", "xenc", {"match[1]": "m1"})
+    with pytest.raises(RunError):
+        blocks.instance(ENCODER, "sense_latch", "xlatch", {})
+    with pytest.raises(RunError):
+        blocks.instance(ENCODER + ENCODER, "hit_encoder", "xenc", {})
+
+
+def test_encode_events_raise_each_flag_alone_and_the_pair():
+    events = blocks.encode_events()
+    assert events[0] == 0 and events[-1] == 0
+    assert events[1:17] == [1 << word for word in range(16)]
+    assert events[17:] == [0, 0x8001, 0]
+    assert all(a != b for a, b in zip(events, events[1:]))
+
+
+PERIOD = blocks.ENCODE_PERIOD_NS * 1e-9
+SE_AFTER = 1.0e-9
+
+
+def _encode_wave(events, flag_delay, wake_delays, vdd=1.2, wrong=None):
+    """se 1 ns after each edge, changed flags at se + flag_delay, the wake outputs wake_delays[k] after that."""
+    from centam.harness import WAKE_OUTPUTS
+    edges = [2e-9 + k * PERIOD for k in range(len(events))]
+    time = np.linspace(0, edges[-1] + PERIOD, 40001)
+    se = np.zeros_like(time)
+    for edge in edges:
+        se[(time > edge + SE_AFTER) & (time < edge + PERIOD / 2)] = vdd
+    wave = {"time": time, "v(se)": se}
+
+    def steps(value_of, delay_of):
+        level = np.full_like(time, vdd * value_of(0))
+        for k in range(1, len(events)):
+            level[time > edges[k] + SE_AFTER + delay_of(k)] = vdd * value_of(k)
+        return level
+
+    for word in range(16):
+        wave[f"v(match{word})"] = steps(lambda k: (events[k] >> word) & 1, lambda k: flag_delay)
+    for index, name in enumerate(WAKE_OUTPUTS):
+        def value_of(k, index=index):
+            hit, address, multi = measure.wake_outputs(events[k])
+            bits = [hit] + [(address >> bit) & 1 for bit in range(4)] + [multi]
+            if wrong is not None and k == wrong[0] and index == wrong[1]:
+                return 1 - bits[index]
+            return bits[index]
+        wave[f"v({blocks._node(name)})"] = steps(value_of, lambda k: flag_delay + wake_delays[k])
+    return wave, edges
+
+
+@pytest.mark.parametrize("slow", [3, 18])
+def test_encode_delay_is_the_slowest_event(slow):
+    events = blocks.encode_events()
+    delays = [400e-12] * len(events)
+    delays[slow] = 700e-12
+    wave, edges = _encode_wave(events, 250e-12, delays)
+    result = blocks.encode_result(wave, edges, events, 1.2)
+    assert result.t_encode == pytest.approx(700e-12, abs=2e-12)
+    assert result.worst == slow
+    assert len(result.delays) == len(events) - 1
+    assert result.delays[0] == pytest.approx(400e-12, abs=2e-12)
+
+
+def test_encode_delay_refuses_a_wrong_output_or_a_still_event():
+    events = blocks.encode_events()
+    wave, edges = _encode_wave(events, 250e-12, [400e-12] * len(events), wrong=(5, 3))
+    with pytest.raises(measure.MeasureError):
+        blocks.encode_result(wave, edges, events, 1.2)
+    still = [0, 1, 1, 0]
+    wave, edges = _encode_wave(still, 250e-12, [400e-12] * 4)
+    with pytest.raises(measure.MeasureError):
+        blocks.encode_result(wave, edges, still, 1.2)
+    wave, edges = _encode_wave(events, 250e-12, [400e-12] * len(events))
+    with pytest.raises(measure.MeasureError):
+        blocks.encode_result(wave, edges[:-1], events, 1.2)
+    wave["v(hit)"] = wave["v(hit)"][:-1]
+    with pytest.raises(measure.MeasureError):
+        blocks.encode_result(wave, edges, events, 1.2)
+
+
+def test_encode_period_grows_with_slow_flags_in_half_nanoseconds():
+    assert blocks.encode_period(0.92e-9, 0.45e-9) == pytest.approx(3.0e-9)
+    assert blocks.encode_period(0.92e-9, 1.2e-9) == pytest.approx(4.0e-9)
+    assert blocks.encode_period(0.92e-9, 2.1e-9) == pytest.approx(5.0e-9)
+    assert blocks.encode_period(0.5e-9, 1.0e-9) == pytest.approx(3.0e-9)
+    with pytest.raises(RunError):
+        blocks.encode_period(0.9e-9, 0.0)
+    with pytest.raises(RunError):
+        blocks.encode_period(float("nan"), 0.4e-9)

@@ -6,11 +6,12 @@ from centam.harness import KEY, RunError, trim_words
 from centam.replay import max_pass
 
 PARAMETERS = ModelParameters(VDD=1.2, T_CQ=0.3, T_SL=0.1, T_REP0=0.2, T_STEP=0.05, T_SE=0.25, T_CAPTURE=0.1,
-                             T_FLAG_FALL=0.2, T_FLAG_RISE=0.24, I_MISS=90.0, C_ML=40.0, V_TRIP=0.65, V_DROOP=0.03)
+                             T_FLAG_FALL=0.2, T_FLAG_RISE=0.24, T_ENCODE=0.45, I_MISS=90.0, C_ML=40.0, V_TRIP=0.65,
+                             V_DROOP=0.03)
 
 
-def line(index, code=4, flags="0000", time="1.2500", miss="0.3000", match="1000.0000"):
-    return (f"model search {index} code={code} flags={flags} search_ns={time} miss_margin_v={miss} "
+def line(index, code=4, flags="0000", time="1.2500", wake="1.7000", miss="0.3000", match="1000.0000"):
+    return (f"model search {index} code={code} flags={flags} search_ns={time} wake_ns={wake} miss_margin_v={miss} "
             f"match_margin_v={match}")
 
 
@@ -19,11 +20,13 @@ def test_parse_reads_each_search():
     searches = model.parse(text, 2)
     assert searches[1].flags == 0x8000
     assert searches[1].search_ns == pytest.approx(1.29)
+    assert searches[1].wake_ns == pytest.approx(1.7)
     assert searches[0].miss_margin_v == pytest.approx(0.3)
 
 
 @pytest.mark.parametrize("text", ["", line(0) + "\n", line(0) + "\n" + line(0) + "\n",
-                                  line(0) + "\n" + line(1, time="nan?") + "\n"])
+                                  line(0) + "\n" + line(1, time="nan?") + "\n",
+                                  line(0) + "\n" + line(1, wake="-") + "\n"])
 def test_parse_refuses_missing_repeated_or_garbled_lines(text):
     with pytest.raises(RunError):
         model.parse(text, 2)
@@ -52,6 +55,20 @@ def test_model_search_times_from_the_equations(tmp_path):
     # one-bit miss at se: 1.2 - 90/40 (t_se - t_sl) V below the trip
     v_ml = max(0.0, 1.2 - 90 / 40 * (t_se - 0.4))
     assert searches[1].miss_margin_v == pytest.approx(0.65 - v_ml, abs=2e-3)
+
+
+def test_model_wake_time_counts_the_flags_that_reach_the_pins(tmp_path):
+    # Masks make words 0 and 1, then 0 to 2, hit together: word 1 raises multi, and word 2 changes no pin.
+    words = trim_words()
+    searches = model.run_searches(PARAMETERS, words, [KEY ^ 1, KEY ^ 3, KEY ^ 7, KEY], 4, tmp_path,
+                                  masks=[0, 0x3, 0x7, 0])
+    assert [item.flags for item in searches] == [0x0001, 0x0003, 0x0007, 0x0000]
+    t_se = PARAMETERS.t_se(4)
+    rise = t_se + PARAMETERS.T_FLAG_RISE + PARAMETERS.T_ENCODE
+    assert searches[0].wake_ns == pytest.approx(rise, abs=2e-3)
+    assert searches[1].wake_ns == pytest.approx(rise, abs=2e-3)
+    assert searches[2].wake_ns == 0
+    assert searches[3].wake_ns == pytest.approx(t_se + PARAMETERS.T_FLAG_FALL + PARAMETERS.T_ENCODE, abs=2e-3)
 
 
 def test_masked_search_counts_unmasked_bits_only(tmp_path):

@@ -166,6 +166,13 @@ Pins bench in run G, clean-clone CI at d6fb219, at ss and ff. Netlist: control a
 The row pin_hold runs the pins bench at ss and ff, because hold is longest at the slow corner and a
 driver on the same clock changes its outputs soonest at the fast one.
 
+Note that the pins bench takes a setup as met once the input latch holds the new value. A din that
+arrives at that limit still reaches its search line late: in a hand deck at ss, a din 401 ps before
+clk put sl[0] 120 ps late, and about 480 ps was needed for it to rise on time
+(doc/notes/search-path-stages.md). Until the bench measures setup at the search lines, give din
+500 ps of setup at ss; mask passes the same delay and latch and was not measured this way. With a
+10 ns clock this costs nothing.
+
 ### Search time and flag valid window
 
 The search time runs from the clk rising edge to the last flag change of the search, both at half
