@@ -29,7 +29,7 @@ DIGITS = {"ns": 3, "ps": 1, "mV": 1, "mW": 3, "uA": 3, "um2": 1, "pJ": 2, "flags
 
 # Figures that later runs add. Each is written only when the build folder has it.
 LATER = {
-    "model": ["search.model_error_pct"],
+    "model": ["search.model_error_pct", "search.model_wake_error_pct"],
     "cosim": ["cosim.code_difference"],
     "controller": ["controller.failures", "controller.reset_unknowns"],
     "flow": ["flow.route_violations", "flow.setup_slack_ns", "flow.hold_slack_ns"],
@@ -37,6 +37,7 @@ LATER = {
 # what a later figure is taken from, by figure or by bench
 LATER_SOURCE = {
     "search.model_error_pct": "model against the extracted core",
+    "search.model_wake_error_pct": "model against the extracted core",
     "cosim": "controller RTL in Icarus on the extracted core and on the model",
     "controller": "controller RTL around the model in Icarus",
     "flow": "controller netlist from the OpenROAD flow",
@@ -462,16 +463,31 @@ def search_timing(build):
     return corners, timing
 
 
+def corner_cells(values, row, corners, source):
+    """One row's single value at each corner, as printed quantities; a corner without it fails."""
+    found = row_values(values, row, source)
+    cells = {}
+    for corner in corners:
+        if corner not in found:
+            raise SheetError(f"{source} has no {row} at {corner}")
+        if len(found[corner]) != 1:
+            raise SheetError(f"{source} has {len(found[corner])} values of {row} at {corner}, not one")
+        cells[corner] = quantity(found[corner][0].value, found[corner][0].unit)
+    return cells
+
+
 def search_block(build):
     corners, timing = search_timing(build)
     headers = build.headers(corners)
-    cells = {name: {} for name in ("time", "earliest", "window", "setup")}
+    wake = corner_cells(build.values, "wake_time", corners, build.spec / "values.csv")
+    cells = {name: {} for name in ("time", "earliest", "window", "setup", "wake")}
     for header, corner in zip(headers, corners):
         found = timing[corner]
         cells["time"][header] = quantity(found.latest * 1e9, "ns")
         cells["earliest"][header] = quantity(found.earliest * 1e9, "ns")
         cells["window"][header] = quantity((found.period - found.latest + found.earliest) * 1e9, "ns")
         cells["setup"][header] = quantity((found.period - found.latest) * 1e9, "ns")
+        cells["wake"][header] = wake[corner]
     periods = {round(found.period * 1e12) for found in timing.values()}
     if len(periods) != 1:
         raise SheetError(f"the search bench ran with clock periods {sorted(periods)} ps")
@@ -479,6 +495,7 @@ def search_block(build):
     searches = {found.searches for found in timing.values()}
     lines = [
         ("search time, clk rising to the last flag change", cells["time"]),
+        ("wake time, clk rising to the last change of hit, hit_addr and multi", cells["wake"]),
         ("earliest flag change after clk rising", cells["earliest"]),
         (f"flags valid at {1e-6 / period:g} MHz", cells["window"]),
         ("setup left to the next clk rising edge", cells["setup"]),

@@ -461,3 +461,88 @@ row of a bench below.
        modes bench at ss; the modes fault reruns one corner; the window bench has no sweep
      - CPU table in the closing note; CI wall time in the README
      - run H: write 82 to 96 s a sample, modes 554 s at tt, window 300 s, standby 186 s
+
+Review of the macro with its modes
+----------------------------------
+
+The macro with its four modes was reviewed against the cost of its verification, the wake path at
+the top of the trim window and the wake from sleep, by reading the benches' CPU and the search path's
+crossings at ss and by working each case through the schematics. Run K is a clean-clone run of
+.ci/run during the work (its machine shared with other runs); run L is the clean-clone run of .ci/run
+at e53c9ba with an empty HOME, and run M the clean-clone run of the commit before this review
+(26a295c) on the same machine, one after the other. Figures come from the macro with the extracted
+core and the other blocks as schematics with estimated wire loads, unless they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 26 6 22 14 14
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Run so far
+   * - CI lands or not by the machine that runs it
+     - A clean-clone run at 26a295c on a machine of half the core speed ended SIGNOFF FAIL after
+       128 minutes: the function bench reached its own 60-minute time-out at every corner, and CI
+       is cut off at 120 minutes.
+     - high
+     - every bench prints its CPU and .ci/run sums them with the five longest; the search and
+       window benches without a step limit, with one rerun at 0.05 ns where ngspice stops with
+       'timestep too small'; a charge floor of 1e-13 on the function bench and the modes bench at
+       tt, whose figures are counts, and reltol 2e-4 on the sense transient, each moving every
+       figure by less than 1 % (doc/notes/verification-cost.md); the encoder block run cut to 20
+       flag events at a period sized from the capture. The function bench keeps its 0.05 ns step
+       limit, because every looser setting tried stopped
+     - the CPU sum and wall time that .ci/run prints; both sums side by side in runs L and M
+     - run L (first machine): 26,261 s of bench CPU over 59 runs, function 1641 to 1798 s a
+       corner, 63.8 min of wall time, SIGNOFF PASS. Run M (26a295c, second machine, cores about 1.7
+       times slower): 44,013 s over the 52 runs that print it, function at ss stopped by its
+       60-minute time-out, 2:00:31 of wall time, SIGNOFF FAIL. Not met: run L scaled to the second
+       machine is about 6 % below run M, not half; the wake path's devices and wire loads took up
+       the cuts. ci:cpu_sum, ci:wall_time and ci:function_cpu stay in signoff/pending
+   * - The wake outputs miss 3.0 ns at ss, and the window's top further
+     - At ss the last wake output came 3.065 ns after clk at the fused code 4 and 3.183 ns at code
+       5, the top of the window: six gate stages from clk to the search lines (800 ps at ss), a
+       slave node charged through a 0.3 um gate, and four complex encoder gates.
+     - high
+     - sen from a drawn NAND2 and one wide inverter, so clk reaches a search line in four stages,
+       with ck and pre_b two drawn stages each (doc/notes/search-path-stages.md); the sense latch's
+       slave driven by a clocked inverter; a look-ahead encoder five simple gates deep, generated
+       and checked on all 65536 flag words by xschem/hit_encoder.py (doc/notes/hit-encoder-delay.md)
+     - search bench at every corner (row wake_time), window bench at ss at the top code (row
+       window_top, at most 2.85 ns), sense bench with its samples, pins, trim; row model_wake_time
+     - run L: wake_time 2.324 ns at ss at code 3 (tt 1.380, ff 0.975, sf 1.802, fs 1.081 ns);
+       window_top 2.566 ns at code 5, flags 2.091 ns; search_time 1.851 ns at ss against 2.393 ns in
+       run I (clean-clone CI at c48726e); model_wake_time at most 7.38 %; sense, pins and trim rows
+       met
+   * - The outputs glitch at the wake, unseen by any bench
+     - At ff, 0.7 ns after sleep falls with clk low, multi reached 764 mV, hit 547 mV and
+       hit_addr[0] 429 mV in the standby bench, because the clamps took slp and let go as vddp
+       began to ramp; the benches read 1.0 ns and 7.0 ns after the edge.
+     - high
+     - the flag and wake-output clamps held by frst (1u on the flags, 3u on hit, hit_addr and multi),
+       frst from a buf_4 (doc/notes/wake-glitch.md)
+     - rows wake_peak_fast (standby bench at ff) and wake_peak_slow (modes bench at ss), the
+       highest output from sleep falling to the first se, at most 10 % of vdd
+     - run L: 6.71 % of vdd at ff and 3.97 % at ss, and no wrong output in the standby and modes
+       benches
+   * - The periphery's wires on the wake path are not estimated
+     - rml's run through the trim units, their dummies and se_gen, and each flag's route from the
+       sense column to the encoder, had no load; a trim unit of 8.8 fF costs 117 ps at ss, and
+       window_top runs at a fixed code, so the trim cannot take such a load back.
+     - medium
+     - wire_loads puts 8 fF on rml and 10 fF on each flag, estimated from the floorplan's lengths;
+       the hit path and encoder benches carry the same flag wire; window_top is held to 2.85 ns,
+       which leaves 150 ps for the drawn periphery
+     - every macro bench; row window_top
+     - run L: every row met with the wires in place; window_top leaves 284 ps to its 2.85 ns
+   * - The datasheet's generated tables are from run G
+     - The tables and plots of doc/datasheet.md came from a run before the modes, so they gave no
+       wake output and the old search time.
+     - low
+     - regenerated by doc/datasheet.py from run L's report
+     - doc/datasheet.md names the run its tables come from
+     - run L: the tables and plots regenerated, with the wake time at every corner in the search
+       table

@@ -59,6 +59,18 @@ def test_search_time_lands_in_its_corner_column():
     assert rows["search time"] == {"figure": "search time", "tt": "1.303 ns", "ss": "2.258 ns", "ff": "0.908 ns"}
 
 
+def test_wake_time_lands_in_its_corner_and_a_missing_corner_fails():
+    values = datasheet.read_values(CASES / "run" / "spec" / "values.csv")
+    cells = datasheet.corner_cells(values, "wake_time", ["ss", "tt"], "case")
+    assert cells == {"ss": "2.324 ns", "tt": "1.380 ns"}
+    with pytest.raises(SheetError, match="no wake_time at ff"):
+        datasheet.corner_cells(values, "wake_time", ["tt", "ff"], "case")
+    with pytest.raises(SheetError, match="no value of row wake_peak"):
+        datasheet.corner_cells(values, "wake_peak", ["tt"], "case")
+    with pytest.raises(SheetError, match="2 values of match_margin at tt"):
+        datasheet.corner_cells(values, "match_margin", ["tt"], "case")
+
+
 def test_worst_sample_is_picked_in_either_order():
     values = datasheet.read_values(CASES / "run" / "spec" / "values.csv")
     worst = datasheet.worst_by_corner(values, "match_margin", "case", min)

@@ -82,53 +82,95 @@ the replica row, next to the always-miss cell, so rml needs no tap.
 
 ## Results
 
-Run I is the clean-clone run of .ci/run at commit c48726e on 2026-12-23, which ran `signoff run` on
-signoff/centam.toml and signoff/core.toml in 4150 s. Every macro bench simulates the extracted core
-(capacitance only) with the other blocks, the modes included, as schematics and estimated wire loads
-outside the core; signoff prints such rows as "on the schematic". The trim bench simulates its
-replica path from the schematic. Sense rows ran 5 mismatch samples at each corner and the write row 5
-at ss.
-
-signoff/core.toml gave SIGNOFF PASS. signoff/centam.toml gave SIGNOFF FAIL in run I, for one reason
-besides the rows listed in signoff/pending: three macro transients stopped with "timestep too small"
-(the search bench at fs, the function bench at ss and ff), so search_time, model_search_time,
-wake_time and function had no figure at those corners. The search, window and function benches now
-run at a 0.05 ns step limit (doc/notes/modes-timestep.md); after that change the search bench at fs
-was run alone (`signoff sim`, run J) and so was the function bench at ss and ff, each with every figure met. No
-whole CI run has finished on the change yet.
+Run L is the clean-clone run of .ci/run at commit e53c9ba on 2026-12-24, with an empty HOME, which ran
+`signoff run` on signoff/centam.toml and signoff/core.toml. Both gave SIGNOFF PASS: every one of the
+macro's 30 rows and 4 planted faults, and the core's DRC, LVS, extraction and miss_fall rows. Every
+macro bench simulates the extracted core (capacitance only) with the other blocks, the modes included,
+as schematics and estimated wire loads outside the core, which signoff prints as "on the schematic".
+The trim bench simulates its replica path from the schematic. Sense rows ran 5 mismatch samples at
+each corner and the write row 5 at ss.
 
 | row | bench | limit | worst figure | where | status |
 |---|---|---|---|---|---|
-| search_time | search | at most 3.0 ns | 2.393 ns (tt 1.331, ff 0.927, sf 1.741; fs 1.073 in run J) | ss | met |
-| search_time_typ (stretch) | search | at most 2.0 ns | 1.331 ns | tt | met |
-| function_typ, function | function | at least 512 flags | 512 at tt, sf and fs, no hold error; 512 at ss and ff in run J (0.05 ns step limit, 2018 s and 1921 s of CPU) | all | met |
-| match_margin | sense | at least 250 mV | 405.2 mV | all samples | met |
-| miss_margin | sense | at least 50 mV | 479.4 mV | all samples | met |
-| se_slack | sense | at least 60 ps | 196.7 ps (up to 752.1 ps) | all samples | met |
-| sense_wrong_flags (own) | sense | 0 flags | 0 in every sample | all | met |
-| trim_span, steps | trim | at least 750 ps, 50 to 60 ps | 837.7 ps, 53.3 to 58.1 ps | tt | met |
-| power | power | at most 0.6 mW | 0.405 mW | tt | met |
-| standby_leakage (stretch) | standby | at most 2.0 uA | 0.818 uA in sleep (3.861 uA awake with clk stopped) | ff, 85 C | met |
-| model_search_time | search | at most 15 % | 3.87 % (3.12 % at fs in run J) | ss | met |
-| trim_code_agreement | cosim | at most 1 code | 1 (ss: transistors 4, model 3; ff: 4 and 4) | ss | met |
+| search_time | search | at most 3.0 ns | 1.851 ns (tt 1.069, ff 0.747, sf 1.408, fs 0.834) | ss | met |
+| search_time_typ (stretch) | search | at most 2.0 ns | 1.069 ns | tt | met |
+| function_typ, function | function | at least 512 flags | 512 at every corner, no hold error | all | met |
+| match_margin | sense | at least 250 mV | 407.0 mV | sf sample 5 | met |
+| miss_margin | sense | at least 50 mV | 537.2 mV | sf sample 3 | met |
+| se_slack | sense | at least 60 ps | 235.8 ps (up to 796.4 ps) | ff sample 3 | met |
+| sense_wrong_flags (own) | sense | 0 flags | 0 in every sample, each passing at code 0 | all | met |
+| trim_span, steps | trim | at least 750 ps, 50 to 60 ps | 838.1 ps, 53.0 to 58.2 ps | tt | met |
+| power | power | at most 0.6 mW | 0.494 mW | tt | met |
+| standby_leakage (stretch) | standby | at most 2.0 uA | 0.854 uA in sleep (5.015 uA awake with clk stopped) | ff, 85 C | met |
+| model_search_time | search | at most 15 % | 5.59 % (4.99 to 5.14 % elsewhere) | ff | met |
+| model_wake_time (own) | search | at most 15 % | 7.38 % (4.56 to 7.20 % elsewhere) | fs | met |
+| trim_code_agreement | cosim | at most 1 code | 0 (code 3 on the transistors and on the model at ss and ff) | ss, ff | met |
 | cosim_latch_errors (own) | cosim | 0 bits | 0 | ss, ff | met |
-| controller_bench, controller_reset, flow rows | controller, flow | 0 / 0 ns | met | | met |
-| pin_hold (own) | pins | at most 0 ps | -227.7 ps (ss -259.0), mask included | ff | met |
+| controller_bench, controller_reset, flow rows | controller, flow | 0 / 0 ns | setup slack 5.719 ns, hold slack 0.111 ns | | met |
+| pin_hold (own) | pins | at most 0 ps | -216.4 ps (ss -242.5), mask included | ff | met |
 | write_flips (own) | write | 0 bits | 0 in every sample | ss | met |
 | modes_typ, modes_slow (own) | modes | 0 outputs | 0 (with sleep and wake at ss) | tt, ss | met |
 | sleep_wake_outputs (own) | standby | 0 outputs | 0 | ff | met |
-| wake_time (own) | search | at most 3.0 ns | 3.065 ns (tt 1.755, ff 1.232, sf 2.274; fs 1.413 in run J) | ss | missed, pending |
-| window_top (own) | window | at most 3.0 ns | 3.183 ns at code 5 (flags 2.511 ns) | ss | missed, pending |
-| core: miss_fall, DRC, LVS, extraction | signoff/core.toml | | as before | | met |
+| wake_time (own) | search | at most 3.0 ns | 2.324 ns (tt 1.380, ff 0.975, sf 1.802, fs 1.081) | ss | met |
+| window_top (own) | window | at most 2.85 ns | 2.566 ns at code 5 (flags 2.091 ns) | ss | met |
+| wake_peak_fast, wake_peak_slow (own) | standby, modes | at most 10 % of vdd | 6.71 % at ff, 3.97 % at ss | ff, ss | met |
+| core: miss_fall, DRC, LVS, extraction | signoff/core.toml | | miss_fall_corners (stretch) 236.7 ps at ss | | met |
 
-All four planted faults were caught in run I: trim_switch_off, flag_driver_length,
-controller_guard_two and the new flag_reset_on_wake (the sense latch's clear reset wired to frst),
-which fails modes_typ at tt; core_drain_open fails the core's LVS.
+All four planted faults were caught: trim_switch_off (trim_step_min -0.3 ps), flag_driver_length
+(search_time_slow 3.329 ns), controller_guard_two (controller_bench, 4 failures) and
+flag_reset_on_wake (modes_typ, 12 wrong outputs); core_drain_open fails the core's LVS.
 
-The trimmed code is now 3 at tt, ff and sf (first pass at code 0) and 4 at ss and fs. The macro's
-sweep at tt passes at code 0, where the trim bench on the schematic replica path still fails code 0
-(code0_fails = 1, se 134.7 ps after the crossing): the macro's capture came about 10 ps sooner after
-the modes were added, which is inside the capture boundary noted under Trim.
+The trimmed code is 3 at every corner and in every sense sample (first pass at code 0), which leaves
+the highest passing code two below MAX_PASS. The macro's sweep at tt passes at code 0, where the trim
+bench on the schematic replica path still fails code 0 (code0_fails = 1, se 150.7 ps after the
+crossing), which is inside the capture boundary noted under Trim.
+
+Supply power rose from 0.405 mW in run I (the clean-clone run of .ci/run at c48726e on 2026-12-23)
+to 0.494 mW in run L, and awake leakage with the clock stopped from 3.861 to 5.015 uA at ff, over
+the changes to the wake path since run I (the search-line enable, the sense latch's slave, the
+encoder, the output clamps and the added wire loads). How much each of them adds was not measured. In
+sleep the periphery is off, and the figure moved from 0.818 to 0.854 uA.
+
+### Verification cost
+
+Every bench prints its own CPU (ngspice's, on one core, the trim sweeps and any rerun included), and
+.ci/run prints the sum with the five longest runs. Two machines of 8 cores ran the clean-clone runs
+below, and their cores differ in speed: the function bench of 26a295c's sequence at ff took 1921 s of
+CPU in run J on the first and 3274.9 s in run M on the second, about 1.7 times as long.
+
+- Run L, on the first machine: .ci/run at e53c9ba with an empty HOME; benches 26,261 s (437.7 min)
+  of CPU over 59 runs, whole .ci/run 3829 s (63.8 min) of wall time, SIGNOFF PASS on both
+  configurations.
+- Run M, on the second machine: .ci/run at 26a295c, the commit before the verification-cost and
+  wake-path changes, with an empty HOME; benches 44,013 s (733.5 min) of CPU over the 52 runs that
+  print it. The function bench at ss reached its 60-minute time-out after 534.5 of its 552 ns and
+  printed no CPU (about 3,400 s more), and at that commit the flow, controller and core_miss runs
+  print none (146 s together in run L). /usr/bin/time gave 44,697 s of user time for the whole of
+  .ci/run and 2:00:31 of wall time; SIGNOFF FAIL on centam for that time-out alone (every other
+  row and 4 of 4 faults passed), SIGNOFF PASS on core.
+
+| bench | runs | CPU in run L (first machine) | each run | CPU in run M (second machine) | each run |
+|---|---|---|---|---|---|
+| function | 5 | 8534 s | 1641 to 1798 s | 12,908 s in 4 runs | 3083 to 3416 s; ss stopped at 60 min |
+| sense | 25 | 5774 s | 213 to 267 s | 13,339 s | 362 to 678 s |
+| search | 5 | 3264 s | 596 to 754 s | 4917 s | 887 to 1099 s |
+| cosim | 2 | 2710 s | 1321 (ss) and 1390 s (ff) | 3918 s | 2007 (ss) and 1911 s (ff) |
+| pins | 2 | 1325 s | 597 (ff) and 727 s (ss) | 2100 s | 909 (ff) and 1191 s (ss) |
+| modes | 2 | 1184 s | 490 (tt) and 694 s (ss) | 2013 s | 867 (tt) and 1146 s (ss) |
+| write | 5 | 717 s | 112 to 255 s | 922 s | 175 to 199 s |
+| power | 1 | 419 s | | 615 s | |
+| window | 1 | 322 s | | 581 s | |
+| trim | 1 | 260 s | | 375 s | |
+| standby | 1 | 217 s | | 352 s | |
+| flow | 1 | 72 s | | not printed | |
+| controller | 1 | 0.1 s | | not printed | |
+| core_miss (signoff/core.toml) | 3 | 74 s | 24 to 26 s | not printed | |
+| planted faults | 4 | 1389 s | search at ss 770 s, modes at tt 430 s, trim 190 s, controller 0.1 s | 1975 s | search at ss 876 s, modes at tt 853 s, trim 245 s, controller not printed |
+
+Scaled by 1.7, run L's benches would take about 44,600 s on the second machine, some 6 % less than
+run M's 47,600 s with its stopped run and unprinted runs counted as above: the cuts in the sense, function and cosim benches (doc/notes/verification-cost.md) were taken up by
+the wake path's added devices and wire loads, so the CPU sum is not halved and the wall time is not
+within 60 minutes; both stay open in signoff/pending.
 
 ## Using it
 
@@ -164,10 +206,11 @@ every word misses KEY by one bit in a different column, and searches KEY once a 
 the code up from 0. The macro's mask pins are tied low while it runs. The first code whose sixteen
 flags are all low passes, and the controller drives fuse_code = pass + 3 and done, or fail when no
 code passes or the pass is above MAX_PASS. MAX_PASS is 2, so the fused code is at most 5. It is set
-from the slow corner, where a step is about 117 ps: at code 5 the last flag came 2.511 ns after clk at
-ss, so the flags keep about 0.5 ns under 3.0 ns at the top of the window (window bench, `signoff sim`
-on 2026-12-23, extracted core). The wake outputs came at 3.183 ns there and at 3.065 ns at code 4, so
-no window keeps them under 3.0 ns at ss yet; both rows are listed in signoff/pending. MAX_PASS is
+from the slow corner, where a step is about 117 ps: at code 5 the last flag came 2.091 ns after clk at
+ss and the last of hit, hit_addr and multi 2.566 ns after it (window bench in run L, extracted core).
+The row window_top holds that figure to 2.85 ns, so that 150 ps of the 3.0 ns search time are left
+for the periphery's drawn wiring. At about 117 ps a step, one or two more codes would still fit
+under 2.85 ns, but the window stays at MAX_PASS 2 until the drawn periphery's wiring is known. MAX_PASS is
 kept once, in the package trim_limits at the top of rtl/trim_controller.sv, and the testbenches, the
 replay (centam/replay.py) and the tests all read it from there. Every macro
 bench finds its code the same way: it runs one short search of KEY per code on the transistors, from
@@ -176,8 +219,8 @@ the controller RTL in Icarus through a stub with the macro's input-latch and tri
 that the controller fuses is the one the bench then uses at the corner's own supply and temperature.
 
 A code passes when the flags read the miss, not when se merely follows the miss's crossing of the
-latch's trip point: the latch still needs time to capture. In the trim bench at tt (run G) se came
-134.6 ps after word 0's one-bit miss crossed its trip point at code 0 and the flag still read a hit,
+latch's trip point: the latch still needs time to capture. In the trim bench at tt (run L) se came
+150.7 ps after word 0's one-bit miss crossed its trip point at code 0 and the flag still read a hit,
 and code 1 was the first to read the miss. The se_slack row counts from the
 crossing, as the specification defines it, so its figure includes this capture time.
 

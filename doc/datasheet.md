@@ -23,7 +23,7 @@ core. The trim bench simulates the replica path from its schematics, and the pin
 control and sl_driver schematics.
 
 <!-- generated: open -->
-In run G, clean-clone CI at d6fb219, signoff's verdict is PASS. Missed: standby_leakage, a stretch row, at 2.8704 uA (at most 2) at ff. Every other row is met.
+In run L, clean-clone CI at e53c9ba, signoff's verdict is PASS. No row with a figure is missed. Every other row is met.
 <!-- end: open -->
 
 ## Pins
@@ -148,19 +148,19 @@ The pins bench bisects each pin's change against the edge, for both data edges, 
 figure is the worst of its pins.
 
 <!-- generated: pins -->
-Pins bench in run G, clean-clone CI at d6fb219, at ss and ff. Netlist: control and sl_driver from their schematics.
+Pins bench in run L, clean-clone CI at e53c9ba, at ss and ff. Netlist: control and sl_driver from their schematics.
 
 | input | ss (1.08 V, -40 C) | ff (1.32 V, 85 C) |
 |---|---|---|
-| din[15:0] setup | 360.1 ps | 395.5 ps |
-| din[15:0] hold | -284.7 ps | -341.5 ps |
-| search, write setup | 331.5 ps | 246.6 ps |
-| search, write hold | -259.1 ps | -227.7 ps |
-| addr[3:0] setup | 326.5 ps | 245.8 ps |
-| addr[3:0] hold | -263.7 ps | -228.9 ps |
-| trim[3:0] setup | 326.5 ps | 245.8 ps |
-| trim[3:0] hold | -263.7 ps | -228.9 ps |
-| worst hold | -259.1 ps | -227.7 ps |
+| din[15:0] setup | 382.1 ps | 295.9 ps |
+| din[15:0] hold | -266.5 ps | -229.3 ps |
+| search, write setup | 463.1 ps | 306.5 ps |
+| search, write hold | -387.4 ps | -286.7 ps |
+| addr[3:0] setup | 454.1 ps | 303.8 ps |
+| addr[3:0] hold | -390.4 ps | -286.9 ps |
+| trim[3:0] setup | 454.1 ps | 303.8 ps |
+| trim[3:0] hold | -390.4 ps | -286.9 ps |
+| worst hold | -242.5 ps | -216.4 ps |
 <!-- end: pins -->
 
 The row pin_hold runs the pins bench at ss and ff, because hold is longest at the slow corner and a
@@ -183,14 +183,15 @@ of the same run (one flag moves in each timed search). A register on clk that ta
 the next rising edge therefore sees the setup and hold given below.
 
 <!-- generated: search -->
-Search bench in run G, clean-clone CI at d6fb219, at tt, ss, ff, sf and fs, 8 timed searches each, clk period 10 ns. Netlist: extracted cam_core with the other blocks from their schematics.
+Search bench in run L, clean-clone CI at e53c9ba, at tt, ss, ff, sf and fs, 8 timed searches each, clk period 10 ns. Netlist: extracted cam_core with the other blocks from their schematics.
 
 | figure | tt (1.2 V, 27 C) | ss (1.08 V, -40 C) | ff (1.32 V, 85 C) | sf (1.08 V, 85 C) | fs (1.32 V, -40 C) |
 |---|---|---|---|---|---|
-| search time, clk rising to the last flag change | 1.326 ns | 2.279 ns | 0.913 ns | 1.668 ns | 1.021 ns |
-| earliest flag change after clk rising | 1.254 ns | 2.173 ns | 0.881 ns | 1.581 ns | 0.966 ns |
-| flags valid at 100 MHz | 9.929 ns | 9.894 ns | 9.968 ns | 9.913 ns | 9.945 ns |
-| setup left to the next clk rising edge | 8.674 ns | 7.721 ns | 9.087 ns | 8.332 ns | 8.979 ns |
+| search time, clk rising to the last flag change | 1.069 ns | 1.851 ns | 0.747 ns | 1.408 ns | 0.834 ns |
+| wake time, clk rising to the last change of hit, hit_addr and multi | 1.380 ns | 2.324 ns | 0.975 ns | 1.802 ns | 1.081 ns |
+| earliest flag change after clk rising | 1.042 ns | 1.815 ns | 0.732 ns | 1.385 ns | 0.810 ns |
+| flags valid at 100 MHz | 9.973 ns | 9.964 ns | 9.984 ns | 9.977 ns | 9.976 ns |
+| setup left to the next clk rising edge | 8.931 ns | 8.149 ns | 9.253 ns | 8.592 ns | 9.166 ns |
 <!-- end: search -->
 
 ![Search time per corner](plots/search_time.png)
@@ -205,16 +206,14 @@ the detector's trip point, and match[0] falls behind se.
 
 hit, hit_addr[3:0] and multi follow the flags through the hit encoder. The search bench times them
 from the clk pin to the last of the three settled, over the same eight searches as the flags, at the
-trimmed code (run H: `signoff sim signoff/centam.toml search`, 2026-12-23, extracted core with the
-other blocks as schematics).
+trimmed code, and the search table above gives that wake time at every corner. In run L the wake
+outputs settled 0.47 ns after the last flag at ss (2.324 against 1.851 ns) and 0.31 ns after it at tt.
+At the top of the trim window (code 5 at ss, the window bench in run L) the flags settled at
+2.091 ns and the wake outputs at 2.566 ns.
 
-| corner | last flag | wake outputs | limit |
-|---|---|---|---|
-| tt | 1.328 ns | 1.887 ns | 3.0 ns |
-| ss | 2.393 ns | 3.065 ns | 3.0 ns (missed, in signoff/pending) |
-
-Worst is hit_addr settling after a hit of word 15. hit alone settles sooner: the encoder's own bench
-puts hit 533 ps after a flag edge at ss, against 709 ps for the slowest output.
+The encoder is a look-ahead over pairs, fours and eights of flags, four or five simple gates deep
+from any flag to any output, so hit, hit_addr and multi settle within about the same time of the
+flag that moves them.
 
 ### Function and flag holding
 
@@ -225,7 +224,7 @@ sixteen bits of its word. After the last search clk is held high for 50 ns. The 
 and checked for not moving after every later write, the idle cycle and the clock hold.
 
 <!-- generated: function -->
-Function bench in run G, clean-clone CI at d6fb219, at tt, ss, ff, sf and fs. Netlist: extracted cam_core with the other blocks from their schematics.
+Function bench in run L, clean-clone CI at e53c9ba, at tt, ss, ff, sf and fs. Netlist: extracted cam_core with the other blocks from their schematics.
 
 | figure | tt (1.2 V, 27 C) | ss (1.08 V, -40 C) | ff (1.32 V, 85 C) | sf (1.08 V, 85 C) | fs (1.32 V, -40 C) |
 |---|---|---|---|---|---|
@@ -250,9 +249,9 @@ The other twelve rows hold distinct words and are not written. At the end of the
 the bench reads q and qb of every cell of the extracted core and counts the cells that do not hold
 their expected bit with q and qb at opposite logic levels (above 0.7 vdd and below 0.3 vdd). The
 write is slowest at ss, where the last bit of a word flipped 236.5 ps after its word line rose,
-against 182.7 ps at sf, 143.6 ps at tt, 106.8 ps at fs and 98.0 ps at ff. With five mismatch
-samples at ss no cell was wrong, the slowest flip took 260.4 ps, and at least 4582.9 ps of the
-word-line pulse was left after it.
+against 182.7 ps at sf, 143.6 ps at tt, 106.8 ps at fs and 98.0 ps at ff (one short run at each
+corner, without mismatch). With five mismatch samples at ss in run L no cell was wrong, the slowest
+flip took 265.1 ps, and at least 4564.5 ps of the word-line pulse was left after it.
 
 ### Sensing margins
 
@@ -261,13 +260,13 @@ point taken in the same run. Margins are the matchline's distance from its latch
 se rises, and se slack runs from the slowest one-bit miss crossing its trip point to se.
 
 <!-- generated: sense -->
-Sense bench in run G, clean-clone CI at d6fb219, at tt, ss, ff, sf and fs, worst of 5 mismatch samples at each. Netlist: extracted cam_core with the other blocks from their schematics.
+Sense bench in run L, clean-clone CI at e53c9ba, at tt, ss, ff, sf and fs, worst of 5 mismatch samples at each. Netlist: extracted cam_core with the other blocks from their schematics.
 
 | figure | tt (1.2 V, 27 C) | ss (1.08 V, -40 C) | ff (1.32 V, 85 C) | sf (1.08 V, 85 C) | fs (1.32 V, -40 C) |
 |---|---|---|---|---|---|
-| match margin, worst word | 535.5 mV | 479.9 mV | 576.0 mV | 433.2 mV | 635.6 mV |
-| miss margin, worst word | 529.7 mV | 561.4 mV | 487.1 mV | 514.6 mV | 557.7 mV |
-| se slack | 308.5 ps | 680.9 ps | 193.2 ps | 456.0 ps | 237.2 ps |
+| match margin, worst word | 514.0 mV | 445.1 mV | 560.5 mV | 407.0 mV | 618.5 mV |
+| miss margin, worst word | 560.8 mV | 560.3 mV | 543.6 mV | 537.2 mV | 572.5 mV |
+| se slack | 369.7 ps | 737.1 ps | 235.8 ps | 532.7 ps | 262.9 ps |
 | wrong flags, most in a sample | 0 flags | 0 flags | 0 flags | 0 flags | 0 flags |
 <!-- end: sense -->
 
@@ -280,19 +279,19 @@ search, averaged over the last 20 ns of the run. The standby bench runs at code 
 only sets which trim switches are on and moves the leakage by far less than the figure.
 
 <!-- generated: power -->
-Power and standby benches in run G, clean-clone CI at d6fb219. Netlist: extracted cam_core with the other blocks from their schematics.
+Power and standby benches in run L, clean-clone CI at e53c9ba. Netlist: extracted cam_core with the other blocks from their schematics.
 
 | figure | bench | corner | value | netlist |
 |---|---|---|---|---|
-| supply power at 100 MHz, all words missing, key inverting each search | power | tt (1.2 V, 27 C) | 0.394 mW | extracted core |
-| energy per search | power | tt (1.2 V, 27 C) | 3.94 pJ | extracted core |
-| supply current, clk stopped low | standby | ff (1.32 V, 85 C) | 2.870 uA | extracted core |
+| supply power at 100 MHz, all words missing, key inverting each search | power | tt (1.2 V, 27 C) | 0.494 mW | extracted core |
+| energy per search | power | tt (1.2 V, 27 C) | 4.94 pJ | extracted core |
+| supply current, clk stopped low | standby | ff (1.32 V, 85 C) | 0.854 uA | extracted core |
 <!-- end: power -->
 
 ### Sleep
 
-With clk stopped low and sleep high, the standby bench at ff, 1.32 V and 85 C measured 0.813 uA from
-vdd, against 3.705 uA awake with the clock stopped (run H, extracted core with the other blocks as
+With clk stopped low and sleep high, the standby bench at ff, 1.32 V and 85 C measured 0.854 uA from
+vdd, against 5.015 uA awake with the clock stopped (run L, extracted core with the other blocks as
 schematics, averaged over the last 20 ns of each state). The periphery's header, 400 um wide at
 L 0.3 um, leaks about 0.16 uA of that by its own DC figure, and the rest is the array's storage, the
 valid bits and the sleep logic on vdd.
@@ -314,28 +313,28 @@ settled and on the first search after a change. Word 0 sits beside it as a one-b
 flag tells whether the code passes.
 
 <!-- generated: trim -->
-Trim bench in run G, clean-clone CI at d6fb219, at tt (1.2 V, 27 C). Netlist: cam_cell, replica_cell, se_gen, sense_latch and trim_bank from their schematics.
+Trim bench in run L, clean-clone CI at e53c9ba, at tt (1.2 V, 27 C). Netlist: cam_cell, replica_cell, se_gen, sense_latch and trim_bank from their schematics.
 
-Span 837.7 ps, steps 53.2 ps to 58.0 ps. The first search after a code change differs from the settled delay by at most 2.3 ps. Code 0 fails in this bench, and the first passing code is 1.
+Span 838.1 ps, steps 53.0 ps to 58.2 ps. The first search after a code change differs from the settled delay by at most 2.7 ps. Code 0 fails in this bench, and the first passing code is 1.
 
 | code | settled delay | first search | step |
 |---|---|---|---|
-| 0 | 327.3 ps | 329.6 ps | first code |
-| 1 | 382.3 ps | 382.2 ps | 55.0 ps |
-| 2 | 440.4 ps | 440.3 ps | 58.0 ps |
-| 3 | 497.5 ps | 498.0 ps | 57.1 ps |
-| 4 | 555.5 ps | 554.2 ps | 58.0 ps |
-| 5 | 612.3 ps | 612.4 ps | 56.8 ps |
-| 6 | 668.1 ps | 668.4 ps | 55.8 ps |
-| 7 | 724.4 ps | 724.1 ps | 56.3 ps |
-| 8 | 779.7 ps | 778.2 ps | 55.3 ps |
-| 9 | 836.2 ps | 836.0 ps | 56.5 ps |
-| 10 | 890.7 ps | 890.1 ps | 54.5 ps |
-| 11 | 946.2 ps | 945.1 ps | 55.5 ps |
-| 12 | 1002.0 ps | 1000.2 ps | 55.8 ps |
-| 13 | 1055.2 ps | 1055.2 ps | 53.2 ps |
-| 14 | 1109.7 ps | 1109.9 ps | 54.5 ps |
-| 15 | 1165.0 ps | 1163.9 ps | 55.3 ps |
+| 0 | 342.3 ps | 345.1 ps | first code |
+| 1 | 397.3 ps | 396.8 ps | 55.0 ps |
+| 2 | 455.5 ps | 455.3 ps | 58.2 ps |
+| 3 | 512.9 ps | 513.2 ps | 57.3 ps |
+| 4 | 569.9 ps | 569.3 ps | 57.1 ps |
+| 5 | 627.5 ps | 627.5 ps | 57.6 ps |
+| 6 | 684.3 ps | 684.1 ps | 56.8 ps |
+| 7 | 741.2 ps | 741.0 ps | 56.9 ps |
+| 8 | 796.5 ps | 795.1 ps | 55.3 ps |
+| 9 | 852.7 ps | 852.8 ps | 56.2 ps |
+| 10 | 908.3 ps | 908.0 ps | 55.6 ps |
+| 11 | 963.0 ps | 963.0 ps | 54.7 ps |
+| 12 | 1016.0 ps | 1016.1 ps | 53.0 ps |
+| 13 | 1071.6 ps | 1071.5 ps | 55.6 ps |
+| 14 | 1126.4 ps | 1126.2 ps | 54.8 ps |
+| 15 | 1180.4 ps | 1180.2 ps | 54.0 ps |
 <!-- end: trim -->
 
 ![Replica delay against code](plots/trim_delay.png)
@@ -382,10 +381,10 @@ procedure in logic, and a tester without it drives the same sequence.
 
 The die fails when no code from 0 to 15 passes, or when p is above MAX_PASS (2, so the fused code is
 at most 5). MAX_PASS is kept in the package trim_limits of rtl/trim_controller.sv. It is set at the
-slow corner, where a step is about 117 ps: at code 5 the flags settle 2.511 ns after clk at ss (window
-bench, `signoff sim` on 2026-12-23, extracted core), but hit, hit_addr and multi settle at 3.183 ns,
-above the 3.0 ns search time, and at 3.065 ns already at code 4. Until the wake path is faster, a
-system that waits for hit_addr at the slow corner must allow 3.2 ns. No passing code
+slow corner, where a step is about 117 ps: at code 5 the flags settled 2.091 ns after clk at ss and
+hit, hit_addr and multi 2.566 ns after it (window bench in run L, extracted core with the other
+blocks as schematics), inside 2.85 ns, which leaves 150 ps of the 3.0 ns search time for the
+periphery's drawn wiring. No passing code
 means that even the longest replica delay fires se before some word's one-bit miss is captured. That points to a slow or open compare stack, a weak matchline or a
 faulty latch. The flag that stays high names the word, and word i misses in column i, so it also
 names the column. A pass above MAX_PASS means a replica that is
@@ -403,15 +402,15 @@ at the code the controller fuses. The search bench's sweeps show the procedure a
 (flags as a hex word, bit i for word i):
 
 <!-- generated: sweep -->
-Search bench in run G, clean-clone CI at d6fb219, at tt, ss, ff, sf and fs, trim sweep at the corner's process, 1.2 V and 27 C. Netlist: extracted cam_core with the other blocks from their schematics.
+Search bench in run L, clean-clone CI at e53c9ba, at tt, ss, ff, sf and fs, trim sweep at the corner's process, 1.2 V and 27 C. Netlist: extracted cam_core with the other blocks from their schematics.
 
 | corner | flags at each code | passing code | fused code |
 |---|---|---|---|
-| tt (1.2 V, 27 C) | 0: 099e, 1: 0000 | 1 | 4 |
-| ss (1.08 V, -40 C) | 0: 099e, 1: 0000 | 1 | 4 |
-| ff (1.32 V, 85 C) | 0: 000c, 1: 0000 | 1 | 4 |
+| tt (1.2 V, 27 C) | 0: 0000 | 0 | 3 |
+| ss (1.08 V, -40 C) | 0: 0000 | 0 | 3 |
+| ff (1.32 V, 85 C) | 0: 0000 | 0 | 3 |
 | sf (1.08 V, 85 C) | 0: 0000 | 0 | 3 |
-| fs (1.32 V, -40 C) | 0: 099e, 1: 0000 | 1 | 4 |
+| fs (1.32 V, -40 C) | 0: 0000 | 0 | 3 |
 <!-- end: sweep -->
 
 ## Layout
@@ -424,7 +423,7 @@ the bottom edge, and vdd and vss on the straps. The sense latches, drivers, cont
 se_gen are schematics only, so the macro has no outline or pin placement yet.
 
 <!-- generated: area -->
-Core configuration (signoff/core.toml) in run G, clean-clone CI at d6fb219: the drawn cam_core covers 4213.6 um2, with DRC clean and LVS matched.
+Core configuration (signoff/core.toml) in run L, clean-clone CI at e53c9ba: the drawn cam_core covers 4213.6 um2, with DRC clean and LVS matched.
 <!-- end: area -->
 
 ![cam_core layout](cam_core.png)
@@ -442,33 +441,42 @@ Core configuration (signoff/core.toml) in run G, clean-clone CI at d6fb219: the 
 ## Sign-off status
 
 <!-- generated: status -->
-signoff's verdict on signoff/centam.toml in run G, clean-clone CI at d6fb219: PASS.
+signoff's verdict on signoff/centam.toml in run L, clean-clone CI at e53c9ba: PASS.
 
 | row | bench | netlist | status | figure or reason |
 |---|---|---|---|---|
-| search_time | search | extracted core | met | 2.2787 ns (at most 3) at ss; 5 values from 0.9133 to 2.2787 |
+| search_time | search | extracted core | met | 1.8509 ns (at most 3) at ss; 5 values from 0.7475 to 1.8509 |
 | function_typ | function | extracted core | met | 512 flags (at least 512) at tt |
 | function | function | extracted core | met | 512 flags (at least 512) at tt; 5 values from 512 to 512 |
-| match_margin | sense | extracted core | met | 433.2 mV (at least 250) at sf sample 5; 25 values from 433.2 to 652.5 |
-| miss_margin | sense | extracted core | met | 487.1 mV (at least 50) at ff sample 4; 25 values from 487.1 to 601.3 |
-| se_slack | sense | extracted core | met | 193.2 ps (at least 60) at ff sample 4; 25 values from 193.2 to 768.4 |
-| trim_span | trim | schematic | met | 837.7 ps (at least 750) at tt |
-| trim_step_min | trim | schematic | met | 53.2 ps (at least 50) at tt |
-| trim_step_max | trim | schematic | met | 58 ps (at most 60) at tt |
-| power | power | extracted core | met | 0.3939 mW (at most 0.6) at tt |
-| model_search_time | search | model against the extracted core | met | 3.24 % (at most 15) at sf; 5 values from 1.58 to 3.24 |
-| trim_code_agreement | cosim | controller RTL in Icarus on the extracted core and on the model | met | 1 codes (at most 1) at ff; 2 values from 0 to 1 |
+| match_margin | sense | extracted core | met | 407 mV (at least 250) at sf sample 5; 25 values from 407 to 631.8 |
+| miss_margin | sense | extracted core | met | 537.2 mV (at least 50) at sf sample 3; 25 values from 537.2 to 609.1 |
+| se_slack | sense | extracted core | met | 235.8 ps (at least 60) at ff sample 3; 25 values from 235.8 to 796.4 |
+| trim_span | trim | schematic | met | 838.1 ps (at least 750) at tt |
+| trim_step_min | trim | schematic | met | 53 ps (at least 50) at tt |
+| trim_step_max | trim | schematic | met | 58.2 ps (at most 60) at tt |
+| power | power | extracted core | met | 0.4942 mW (at most 0.6) at tt |
+| model_search_time | search | model against the extracted core | met | 5.59 % (at most 15) at ff; 5 values from 4.99 to 5.59 |
+| trim_code_agreement | cosim | controller RTL in Icarus on the extracted core and on the model | met | 0 codes (at most 1) at ss; 2 values from 0 to 0 |
 | controller_bench | controller | controller RTL around the model in Icarus | met | 0 failures (at most 0) at tt |
 | controller_reset | controller | controller RTL around the model in Icarus | met | 0 outputs (at most 0) at tt |
 | flow_violations | flow | controller netlist from the OpenROAD flow | met | 0 violations (at most 0) at tt |
-| flow_setup_slack | flow | controller netlist from the OpenROAD flow | met | 5.69 ns (at least 0) at tt |
-| flow_hold_slack | flow | controller netlist from the OpenROAD flow | met | 0.1257 ns (at least 0) at tt |
+| flow_setup_slack | flow | controller netlist from the OpenROAD flow | met | 5.7194 ns (at least 0) at tt |
+| flow_hold_slack | flow | controller netlist from the OpenROAD flow | met | 0.1111 ns (at least 0) at tt |
 | sense_wrong_flags | sense | extracted core | met | 0 flags (at most 0) at tt sample 1; 25 values from 0 to 0 |
-| pin_hold | pins | schematic | met | -227.7 ps (at most 0) at ff; 2 values from -259.1 to -227.7 |
-| search_time_slow | search | extracted core | met | 2.2787 ns (at most 3) at ss |
+| write_flips | write | extracted core | met | 0 bits (at most 0) at ss sample 1; 5 values from 0 to 0 |
+| pin_hold | pins | schematic | met | -216.4 ps (at most 0) at ff; 2 values from -242.5 to -216.4 |
+| search_time_slow | search | extracted core | met | 1.8509 ns (at most 3) at ss |
 | cosim_latch_errors | cosim | controller RTL in Icarus on the extracted core and on the model | met | 0 bits (at most 0) at ss; 2 values from 0 to 0 |
-| search_time_typ | search | extracted core | met (stretch) | 1.3257 ns (at most 2) at tt |
-| standby_leakage | standby | extracted core | missed (stretch) | 2.8704 uA (at most 2) at ff |
+| modes_typ | modes | extracted core | met | 0 outputs (at most 0) at tt |
+| modes_slow | modes | extracted core | met | 0 outputs (at most 0) at ss |
+| wake_time | search | extracted core | met | 2.3242 ns (at most 3) at ss; 5 values from 0.9745 to 2.3242 |
+| sleep_wake_outputs | standby | extracted core | met | 0 outputs (at most 0) at ff |
+| window_top | window | extracted core | met | 2.5657 ns (at most 2.85) at ss |
+| wake_peak_fast | standby | extracted core | met | 6.71 % (at most 10) at ff |
+| wake_peak_slow | modes | extracted core | met | 3.97 % (at most 10) at ss |
+| model_wake_time | search | extracted core | met | 7.38 % (at most 15) at fs; 5 values from 4.56 to 7.38 |
+| search_time_typ | search | extracted core | met (stretch) | 1.0689 ns (at most 2) at tt |
+| standby_leakage | standby | extracted core | met (stretch) | 0.8542 uA (at most 2) at ff |
 <!-- end: status -->
 
 signoff prints a macro row as "on the schematic" whenever any block of the bench is not drawn,
@@ -478,30 +486,30 @@ The parts that later runs add are listed below with whatever figure the run has.
 
 **Model.**
 <!-- generated: model -->
-From run G, clean-clone CI at d6fb219:
+From run L, clean-clone CI at e53c9ba:
 
 | row | figure | where | value | netlist |
 |---|---|---|---|---|
-| model_search_time | search.model_error_pct | tt | 3.0 % | model against the extracted core |
-| model_search_time | search.model_error_pct | ss | 2.7 % | model against the extracted core |
-| model_search_time | search.model_error_pct | ff | 1.6 % | model against the extracted core |
-| model_search_time | search.model_error_pct | sf | 3.2 % | model against the extracted core |
-| model_search_time | search.model_error_pct | fs | 2.1 % | model against the extracted core |
+| model_search_time | search.model_error_pct | tt | 5.0 % | model against the extracted core |
+| model_search_time | search.model_error_pct | ss | 5.0 % | model against the extracted core |
+| model_search_time | search.model_error_pct | ff | 5.6 % | model against the extracted core |
+| model_search_time | search.model_error_pct | sf | 5.1 % | model against the extracted core |
+| model_search_time | search.model_error_pct | fs | 5.1 % | model against the extracted core |
 <!-- end: model -->
 
 **Co-simulation of the trim controller.**
 <!-- generated: cosim -->
-From run G, clean-clone CI at d6fb219:
+From run L, clean-clone CI at e53c9ba:
 
 | row | figure | where | value | netlist |
 |---|---|---|---|---|
 | trim_code_agreement | cosim.code_difference | ss | 0 codes | controller RTL in Icarus on the extracted core and on the model |
-| trim_code_agreement | cosim.code_difference | ff | 1 codes | controller RTL in Icarus on the extracted core and on the model |
+| trim_code_agreement | cosim.code_difference | ff | 0 codes | controller RTL in Icarus on the extracted core and on the model |
 <!-- end: cosim -->
 
 **Controller bench and reset test.**
 <!-- generated: controller -->
-From run G, clean-clone CI at d6fb219:
+From run L, clean-clone CI at e53c9ba:
 
 | row | figure | where | value | netlist |
 |---|---|---|---|---|
@@ -511,13 +519,13 @@ From run G, clean-clone CI at d6fb219:
 
 **OpenROAD flow of the trim controller.**
 <!-- generated: flow -->
-From run G, clean-clone CI at d6fb219:
+From run L, clean-clone CI at e53c9ba:
 
 | row | figure | where | value | netlist |
 |---|---|---|---|---|
 | flow_violations | flow.route_violations | tt | 0 violations | controller netlist from the OpenROAD flow |
-| flow_setup_slack | flow.setup_slack_ns | tt | 5.690 ns | controller netlist from the OpenROAD flow |
-| flow_hold_slack | flow.hold_slack_ns | tt | 0.126 ns | controller netlist from the OpenROAD flow |
+| flow_setup_slack | flow.setup_slack_ns | tt | 5.719 ns | controller netlist from the OpenROAD flow |
+| flow_hold_slack | flow.hold_slack_ns | tt | 0.111 ns | controller netlist from the OpenROAD flow |
 <!-- end: flow -->
 
 ## Regenerating the tables

@@ -291,3 +291,24 @@ save the flag buffer's stage, about 50 ps at tt once bb also carries the encoder
 block runs instantiate sense_latch by its eight ports. The rest of the gap needs either that port or
 an encoder that is not static, for example one whose hit and address lines are evaluated once the
 flags have settled and held while se is low, with clr and frst brought to it as well.
+
+## In the macro with the four-stage search path
+
+The third pass and the search path in four stages (search-path-stages.md) were each measured on their
+own base above. Together, in the clean-clone CI run of 2026-12-24 at e53c9ba (run L of the README,
+extracted core, the other blocks from their schematics, code 3 at every corner):
+
+| bench | corner | code | last flag | last wake output | wake after the last flag |
+|---|---|---|---|---|---|
+| search | ss | 3 | 1.851 ns | 2.324 ns | 473 ps |
+| search | tt | 3 | 1.069 ns | 1.380 ns | 311 ps |
+| search | ff | 3 | 0.747 ns | 0.975 ns | 228 ps |
+| search | sf | 3 | 1.408 ns | 1.802 ns | 394 ps |
+| search | fs | 3 | 0.834 ns | 1.081 ns | 247 ps |
+| window | ss | 5 | 2.091 ns | 2.566 ns | 475 ps |
+
+The attempts on record, with the window bench's code 5 at ss where the macro ran it: the first pass
+(the encoder alone from 1029 to 807 ps at ss), the second pass (709 ps alone, 3.183 ns in the
+window), the latch-to-encoder path (no gain without slowing the flags), the third pass (2.944 ns) and
+the four-stage search path with it (2.566 ns, 284 ps inside 2.85 ns). Both wake rows are met,
+so the open options above (the encoder from bb, or a clocked encoder) are not pursued.

@@ -42,7 +42,7 @@ stopped a sense sample at tt at 12.9 ns. On the whole function sequence at tt, c
 0.377 ns with no step limit and at 222.7 ns with a 0.1 ns limit, and ran through with the 0.05 ns limit
 (verification-cost.md). The early stops come in the power-up from the initial conditions: with the
 periphery supply, the matchlines and rml also started at the supply, the same deck got past the first
-nanosecond, but it stopped at 3.46 ns instead. What starts the spiral depends on where the error
+nanosecond, but it stopped at 3.46 ns instead. The function bench at tt was also run with the operating point computed from the initial conditions in place of 'uic' (so that the transient starts from a consistent state) and the step left to the error control: its first trim code spent over 9 minutes of CPU in ngspice's dynamic gmin stepping without reaching an operating point, and was stopped there. What starts the spiral depends on where the error
 control happens to put the steps, not on one device, and we did not find a setting that removes it.
 
 ## Fix
