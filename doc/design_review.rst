@@ -469,9 +469,9 @@ The macro with its four modes was reviewed against the cost of its verification,
 the top of the trim window and the wake from sleep, by reading the benches' CPU and the search path's
 crossings at ss and by working each case through the schematics. Run K is a clean-clone run of
 .ci/run during the work (its machine shared with other runs); run L is the clean-clone run of .ci/run
-at e53c9ba with an empty HOME, and run M the clean-clone run of the commit before this review
-(26a295c) on the same machine, one after the other. Figures come from the macro with the extracted
-core and the other blocks as schematics with estimated wire loads, unless they say otherwise.
+at e53c9ba with an empty HOME, run M the clean-clone run of the commit before this review
+(26a295c) and run N that of 2b4096b, one after the other on a second machine whose cores are
+about 1.7 times slower. Figures come from the macro with the extracted core and the other blocks as schematics with estimated wire loads, unless they say otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -495,13 +495,13 @@ core and the other blocks as schematics with estimated wire loads, unless they s
        figure by less than 1 % (doc/notes/verification-cost.md); the encoder block run cut to 20
        flag events at a period sized from the capture. The function bench keeps its 0.05 ns step
        limit, because every looser setting tried stopped
-     - the CPU sum and wall time that .ci/run prints; both sums side by side in runs L and M
-     - run L (first machine): 26,261 s of bench CPU over 59 runs, function 1641 to 1798 s a
-       corner, 63.8 min of wall time, SIGNOFF PASS. Run M (26a295c, second machine, cores about 1.7
-       times slower): 44,013 s over the 52 runs that print it, function at ss stopped by its
-       60-minute time-out, 2:00:31 of wall time, SIGNOFF FAIL. Not met: run L scaled to the second
-       machine is about 6 % below run M, not half; the wake path's devices and wire loads took up
-       the cuts. ci:cpu_sum, ci:wall_time and ci:function_cpu stay in signoff/pending
+     - the CPU sum and wall time that .ci/run prints; both sums side by side in runs M and N
+     - runs M and N, one after the other on one machine: run M (26a295c) 44,013 s of bench CPU
+       over the 52 runs that print it, the function bench at ss stopped by its 60-minute
+       time-out, 2:00:31 of wall time, SIGNOFF FAIL; run N (2b4096b) 44,572 s over 59 runs, the
+       function bench 2690 to 2881 s a corner, 109.4 min of wall time, SIGNOFF PASS. Not met: about
+       7 % less CPU than run M, not half; the wake path's devices and wire loads took up the cuts.
+       ci:cpu_sum, ci:wall_time and ci:function_cpu stay in signoff/pending
    * - The wake outputs miss 3.0 ns at ss, and the window's top further
      - At ss the last wake output came 3.065 ns after clk at the fused code 4 and 3.183 ns at code
        5, the top of the window: six gate stages from clk to the search lines (800 ps at ss), a

@@ -145,32 +145,38 @@ CPU in run J on the first and 3274.9 s in run M on the second, about 1.7 times a
   wake-path changes, with an empty HOME; benches 44,013 s (733.5 min) of CPU over the 52 runs that
   print it. The function bench at ss reached its 60-minute time-out after 534.5 of its 552 ns and
   printed no CPU (about 3,400 s more), and at that commit the flow, controller and core_miss runs
-  print none (146 s together in run L). /usr/bin/time gave 44,697 s of user time for the whole of
-  .ci/run and 2:00:31 of wall time; SIGNOFF FAIL on centam for that time-out alone (every other
-  row and 4 of 4 faults passed), SIGNOFF PASS on core.
+  print none (252 s together in run N). /usr/bin/time gave 44,697 s of user time for the whole of
+  .ci/run, the stopped run's not counted, and 2:00:31 of wall time; SIGNOFF FAIL on centam for that
+  time-out alone (every other row and 4 of 4 faults passed), SIGNOFF PASS on core.
+- Run N, on the second machine straight after run M: .ci/run at 2b4096b with an empty HOME; benches
+  44,572 s (742.9 min) of CPU over 59 runs, 44,913 s of user time and 6562 s (109.4 min; 1:49:28 by
+  /usr/bin/time) of wall time; SIGNOFF PASS on both configurations (centam 30 of 30 rows, 4 of 4
+  faults), with every figure equal to run L's.
 
-| bench | runs | CPU in run L (first machine) | each run | CPU in run M (second machine) | each run |
-|---|---|---|---|---|---|
-| function | 5 | 8534 s | 1641 to 1798 s | 12,908 s in 4 runs | 3083 to 3416 s; ss stopped at 60 min |
-| sense | 25 | 5774 s | 213 to 267 s | 13,339 s | 362 to 678 s |
-| search | 5 | 3264 s | 596 to 754 s | 4917 s | 887 to 1099 s |
-| cosim | 2 | 2710 s | 1321 (ss) and 1390 s (ff) | 3918 s | 2007 (ss) and 1911 s (ff) |
-| pins | 2 | 1325 s | 597 (ff) and 727 s (ss) | 2100 s | 909 (ff) and 1191 s (ss) |
-| modes | 2 | 1184 s | 490 (tt) and 694 s (ss) | 2013 s | 867 (tt) and 1146 s (ss) |
-| write | 5 | 717 s | 112 to 255 s | 922 s | 175 to 199 s |
-| power | 1 | 419 s | | 615 s | |
-| window | 1 | 322 s | | 581 s | |
-| trim | 1 | 260 s | | 375 s | |
-| standby | 1 | 217 s | | 352 s | |
-| flow | 1 | 72 s | | not printed | |
-| controller | 1 | 0.1 s | | not printed | |
-| core_miss (signoff/core.toml) | 3 | 74 s | 24 to 26 s | not printed | |
-| planted faults | 4 | 1389 s | search at ss 770 s, modes at tt 430 s, trim 190 s, controller 0.1 s | 1975 s | search at ss 876 s, modes at tt 853 s, trim 245 s, controller not printed |
+| bench | runs | run L (first machine) | each run | run M (second machine) | each run | run N (second machine) | each run |
+|---|---|---|---|---|---|---|---|
+| function | 5 | 8534 s | 1641 to 1798 s | 12,908 s in 4 runs | 3083 to 3416 s; ss stopped at 60 min | 13,873 s | 2690 to 2881 s |
+| sense | 25 | 5774 s | 213 to 267 s | 13,339 s | 362 to 678 s | 10,221 s | 306 to 482 s |
+| search | 5 | 3264 s | 596 to 754 s | 4917 s | 887 to 1099 s | 5108 s | 958 to 1104 s |
+| cosim | 2 | 2710 s | 1321 (ss), 1390 s (ff) | 3918 s | 2007 (ss), 1911 s (ff) | 4739 s | 2426 (ss), 2313 s (ff) |
+| pins | 2 | 1325 s | 597 (ff), 727 s (ss) | 2100 s | 909 (ff), 1191 s (ss) | 2292 s | 1044 (ff), 1248 s (ss) |
+| modes | 2 | 1184 s | 490 (tt), 694 s (ss) | 2013 s | 867 (tt), 1146 s (ss) | 2109 s | 875 (tt), 1234 s (ss) |
+| write | 5 | 717 s | 112 to 255 s | 922 s | 175 to 199 s | 1255 s | 200 to 436 s |
+| power | 1 | 419 s | | 615 s | | 734 s | |
+| window | 1 | 322 s | | 581 s | | 555 s | |
+| trim | 1 | 260 s | | 375 s | | 504 s | |
+| standby | 1 | 217 s | | 352 s | | 396 s | |
+| flow | 1 | 72 s | | not printed | | 142 s | |
+| controller | 1 | 0.1 s | | not printed | | 0.2 s | |
+| core_miss (signoff/core.toml) | 3 | 74 s | 24 to 26 s | not printed | | 110 s | 34 to 40 s |
+| planted faults | 4 | 1389 s | search ss 770 s, modes tt 430 s, trim 190 s | 1975 s | search ss 876 s, modes tt 853 s, trim 245 s | 2537 s | search ss 1364 s, modes tt 753 s, trim 420 s |
 
-Scaled by 1.7, run L's benches would take about 44,600 s on the second machine, some 6 % less than
-run M's 47,600 s with its stopped run and unprinted runs counted as above: the cuts in the sense, function and cosim benches (doc/notes/verification-cost.md) were taken up by
-the wake path's added devices and wire loads, so the CPU sum is not halved and the wall time is not
-within 60 minutes; both stay open in signoff/pending.
+On the second machine run N's benches took 44,572 s against run M's 44,013 s printed and about
+47,700 s with the stopped run and the unprinted ones counted: about 7 % less, not half. The function
+bench now finishes at every corner (2881 s at ss, inside its 60-minute time-out, where run M's
+stopped), and the sense benches fell by a quarter; the wake path's added devices and wire loads took
+up the rest in search, cosim, write and the faults. The wall time, 109.4 minutes, is not within 60
+minutes. Both stay open in signoff/pending.
 
 ## Using it
 
