@@ -146,7 +146,8 @@ CPU in run J on the first and 3274.9 s in run M on the second, about 1.7 times a
   print it. The function bench at ss reached its 60-minute time-out after 534.5 of its 552 ns and
   printed no CPU (about 3,400 s more), and at that commit the flow, controller and core_miss runs
   print none (252 s together in run N). /usr/bin/time gave 44,697 s of user time for the whole of
-  .ci/run, the stopped run's not counted, and 2:00:31 of wall time; SIGNOFF FAIL on centam for that
+  .ci/run, too little to hold the stopped run's CPU beside the printed 44,013 s, and 2:00:31 of wall
+  time; SIGNOFF FAIL on centam for that
   time-out alone (every other row and 4 of 4 faults passed), SIGNOFF PASS on core.
 - Run N, on the second machine straight after run M: .ci/run at 2b4096b with an empty HOME; benches
   44,572 s (742.9 min) of CPU over 59 runs, 44,913 s of user time and 6562 s (109.4 min; 1:49:28 by
