@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from centam import measure
-from centam.harness import (KEY, NETLIST, WAKE_OUTPUTS, WORDS, Cycle, Run, RunError, _circuit, _inputs, _quoted,
+from centam.harness import (KEY, NETLIST, SOLVER, WAKE_OUTPUTS, WORDS, Cycle, Run, RunError, _circuit, _inputs, _quoted,
                             _tran, ngspice)
 
 # the search path is timed at these two codes and taken as linear in between
@@ -22,6 +22,7 @@ REPLICA_COLUMN = 15
 GRID = 13
 CLEAR_MISS = GRID
 CLEAR_MISS_NS = 1.0
+ENCODE_RELTOL = "2e-4"
 COARSE_PS = (-60.0, 360.0)
 
 
@@ -275,7 +276,8 @@ def capture_deck_text(header, netlist, supply, temp, vdd, v_trip, delays, se_del
     second = first + period
     lines = ["* centam sense latch capture time and flag delays",
              f".include {header}", f".include {netlist}",
-             f".param supply = {{{supply}}}"]
+             f".param supply = {{{supply}}}",
+             f".option {SOLVER}"]
     if temp:
         lines.append(f".temp {{{temp}}}")
     lines += ["Vdd vdd 0 {supply}", "Vbench vbench 0 {supply}"]
@@ -439,9 +441,13 @@ def encode_deck_text(header, netlist, supply, temp, vdd, v_trip, events, se_dela
     that hits holds its matchline at the supply. Returns the deck and the clock edges."""
     cells = Path(netlist).read_text()
     edges = [EDGE_NS * 1e-9 + k * period for k in range(len(events))]
+    # KLU gave the same T_ENCODE as the Sparse solver to 0.01 ps; reltol 2e-4 in place of the header's 1e-4
+    # moved it by 0.07 % at tt and took 35 % less CPU (doc/notes/verification-cost.md)
     lines = ["* centam hit encoder delay after the flags",
              f".include {header}", f".include {netlist}",
-             f".param supply = {{{supply}}}"]
+             f".param supply = {{{supply}}}",
+             f".option {SOLVER}",
+             f".option reltol={ENCODE_RELTOL}"]
     if temp:
         lines.append(f".temp {{{temp}}}")
     lines += ["Vdd vdd 0 {supply}", "Vbench vbench 0 {supply}"]

@@ -45,6 +45,35 @@ periphery supply, the matchlines and rml also started at the supply, the same de
 nanosecond, but it stopped at 3.46 ns instead. The function bench at tt was also run with the operating point computed from the initial conditions in place of 'uic' (so that the transient starts from a consistent state) and the step left to the error control: its first trim code spent over 9 minutes of CPU in ngspice's dynamic gmin stepping without reaching an operating point, and was stopped there. What starts the spiral depends on where the error
 control happens to put the steps, not on one device, and we did not find a setting that removes it.
 
+## Later tries
+
+Read for these: the kit's PSP103 Verilog-A source (PSP103_module.include, its noise block) and the
+load routine of an ngspice OSDI source found in a public index, which may differ in detail from the
+ngspice-45 installed here. In that routine an OSDI device adds nothing to ngspice's convergence test
+but a flag when its own limiting acted, so Newton is judged on the node voltages alone. Every PSP103
+instance carries an internal node NOI for induced gate noise, with a conductance 1/mig to ground and
+a charge CGeff V(NOI); mig is clipped to 1e-40 when the channel-noise branch is skipped. In a transient
+V(NOI) stays at zero, so this node was not shown to start the stop; it is where a next look would go.
+
+Each run below is the function bench's deck at tt (extracted core, reltol 1e-3, chgtol 1e-13) cut to
+its first 30 ns, the power-up and three writes, on this machine with other runs beside it:
+
+| setting | outcome | Newton iterations | accepted time points (rejected) |
+|---|---|---|---|
+| 0.05 ns step limit (the bench's setting) | ran through | 2176 | 671 (1) |
+| no step limit | ran through | 2135 | 229 (24) |
+| no step limit, cshunt 1e-18 F on every node | ran through | 1952 | 225 (21) |
+| no step limit, cshunt 1e-17 F | stopped at 0.480 ns | 2838 | 23 (15) |
+| no step limit, a pacing source: two 1 GHz sinusoids in quadrature on 1 pF each, switched on from 0.2 ns before each clock edge to 2.5 ns after a rising and 1.5 ns after a falling one, so that the error control holds short steps there and lets them grow between | stopped at 3.447 ns | 3472 | 76 (24) |
+| the same pacing source at 2 GHz | ran through | 2685 | 564 (201) |
+
+The no-limit run passed the 0.377 ns at which the same sequence stopped before
+(verification-cost.md), and without the limit its long steps each took about nine Newton iterations, so
+over these 30 ns the limit cost no iterations at all. A pacing source that lets the step grow only
+between the clock's edges stopped at 1 GHz and was dearer than the limit at 2 GHz. Over the first
+14 cycles an earlier pair of runs gave 10,455 iterations with the limit against 7,296 without
+(verification-cost.md), so lifting the limit everywhere would save at most about 30 % of this bench.
+
 ## Fix
 
 The harness runs a transient that ngspice stops this way once more, from the start, with the step held

@@ -90,3 +90,63 @@ where the run at 1e-4 gave hold_ps -259.0 in 740.6 s, so it keeps the header's t
 limit and the default charge floor: at ss it gave fuse code 3 in 1049.5 s of transient CPU, 979.2 s with
 no step limit (7 % less, not worth a run that has no rerun), and with chgtol 1e-13 it stopped with
 'timestep too small'. The power, standby and write benches are as they were.
+
+## Third attempt: what is left to cut
+
+The two earlier attempts are the levers above (commit e01c46b, 7 % less bench CPU in run N than in run M
+on one machine) and the search for what starts 'timestep too small' (timestep-too-small.md). This one
+took the macro runs apart with ngspice's `rusage all`, by hand on decks that `signoff sim` wrote at tt,
+on the 8-core machine of runs M and N with up to eight runs at once.
+
+A trim sweep at tt (one code, 6.8 ns) took 96 s: 20.2 s of subcircuit and parameter expansion, 10.3 s of
+parsing and 75 s of transient, 1248 Newton iterations at 51 ms each on 20,342 equations, 85 % of it in
+the devices' load. The power-up from the initial conditions to the first edge (2 ns) took 675 of the
+1248 iterations at the header's reltol 1e-4 and 268 at 1e-3. A run cannot take its power-up at a looser
+tolerance than the rest: ngspice's `option` command between `stop` and `resume` leaves the running
+transient's reltol as it was (checked on an RC deck: the option listing still gives the old value, and
+the iterations per nanosecond did not change).
+
+The function bench's transient at tt, whole and side by side (the trim sweep, 93.6 s, not counted):
+
+| setting | CPU | Newton iterations | accepted points | flags |
+|---|---|---|---|---|
+| reltol 1e-3, chgtol 1e-13, 0.05 ns limit (the bench) | 2636 s | not printed | 11,950 | 512 correct, no hold error |
+| reltol 2e-3 | 2685 s | 37,274 | 11,950 | every flag word the same |
+| reltol 3e-3 | 2558 s | 36,936 | 11,949 | every flag word the same |
+| method trap, reltol 1e-3 | 2851 s | 39,476 | 11,951 | |
+
+With the step held to 0.05 ns the limit sets the number of points, and Newton takes about 3.1
+iterations a point whatever the tolerance, so a looser tolerance buys nothing here; the first 30 ns
+without the limit took as many iterations as with it (timestep-too-small.md). The whole bench at tt,
+ss and ff took 2729.9, 2903.8 and 2653.1 s, as in run N.
+
+The model's block runs, which the search bench runs at each of its five corners and the cosim bench at
+two, took 582 s of the search bench's 1206 s at tt: the search path 241.6 s, the encoder 297.8 s, the
+capture and dc runs the rest. The encoder run was the one deck without KLU and ran at the header's
+reltol 1e-4, with 1945 of its 6755 time points rejected:
+
+| encoder block run at tt | CPU | T_ENCODE |
+|---|---|---|
+| Sparse solver, reltol 1e-4 (before) | 261 s | 323.65 ps |
+| KLU, reltol 1e-4 | 225 s | 323.65 ps |
+| KLU, reltol 2e-4 (kept) | 169 s | 323.86 ps (+0.07 %) |
+| KLU, reltol 1e-3 | 114 s | 327.53 ps (+1.2 %) |
+
+The capture runs take KLU too. The search path run (two codes, 180 s) was tried at reltol 2e-4 (136 s)
+and 1e-3 (90 s), but its parameters moved by up to 1.7 % (the miss slope) and 5.1 %, so it keeps the
+header's tolerance. The pins bench's own deck is the other one without KLU. With KLU its operating
+point failed at ss ('Transient op failed, timestep too small', node xb_clk.net1 named) and ngspice
+reported a singular matrix at ff, both in the first of its ten trials, so it keeps the Sparse solver.
+
+The planted fault flag_driver_length reran the whole search bench at ss (1364 s in run N, the longest
+of the faults, which signoff runs after every spec bench). It is aimed at the window bench's row
+window_top instead, the same searches at one fixed code with no sweep and no block runs: with the
+patch applied to a copy, the window bench at ss gave 4.5668 ns against 2.85 ns in 626.2 s.
+
+What is left: every macro bench costs its simulated nanoseconds times about 3 to 9 Newton iterations a
+point, each a load of some 5,000 PSP instances on one thread. Of the tolerances and step settings tried
+in the three attempts, those that keep the figures within 1 % take at most about 30 % off any one
+bench, and the simulated nanoseconds are the rows, corners, samples and timed searches, which stay. So
+half of run M's CPU is out of reach with what was tried, and ci:cpu_sum, ci:wall_time and
+ci:function_cpu stay in signoff/pending with their best figures. What could still move it is outside
+the benches' settings: a cheaper evaluation of the kit's MOS model, or fewer devices in the macro.
