@@ -107,7 +107,9 @@ def deck_text(header, netlist, supply_value, image):
                  f"rise_delay={BRIDGE_DELAY} fall_delay={BRIDGE_DELAY}")
     digital_out = [_digital(name) for name in OUTPUTS + RESULTS]
     lines.append(f"Acontroller [{' '.join(digital_in)}] [{' '.join(digital_out)}] controller")
-    lines.append(f'.model controller d_cosim simulation="ivlng" sim_args=["{image}"]')
+    # ngspice lowercases the deck's text, quoted strings included, so a path with capitals in it is lost;
+    # the deck runs in the image's own folder and names it by file name alone
+    lines.append(f'.model controller d_cosim simulation="ivlng" sim_args=["{Path(image).name}"]')
     analog_out = [_analog(name) for name in OUTPUTS + RESULTS]
     lines.append(f"Aout [{' '.join(digital_out)}] [{' '.join(analog_out)}] bridge_out")
     lines.append(f".model bridge_out dac_bridge out_low=0 out_high={supply_value:.4f} "

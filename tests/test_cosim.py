@@ -144,3 +144,12 @@ def test_every_macro_pin_is_driven_or_loaded(tmp_path):
     others = [line.split() for line in lines if not line.startswith("Xdut ")]
     for pin in PORTS[:-2]:
         assert any(pin in fields for fields in others), pin
+
+
+def test_deck_names_the_controller_image_by_file_name_alone(tmp_path):
+    # ngspice lowercases the deck's text, so a folder with capitals must not reach sim_args
+    image = tmp_path / "Run_Folder" / "controller.vvp"
+    deck = cosim.deck_text("header.spice", "cells.spice", 1.2, image)
+    line = next(line for line in deck.splitlines() if line.startswith(".model controller"))
+    assert 'sim_args=["controller.vvp"]' in line
+    assert "Run_Folder" not in deck
