@@ -103,7 +103,7 @@ each corner and the write row 5 at ss.
 | power | power | at most 0.6 mW | 0.494 mW | tt | met |
 | standby_leakage (stretch) | standby | at most 2.0 uA | 0.854 uA in sleep (5.015 uA awake with clk stopped) | ff, 85 C | met |
 | model_search_time | search | at most 15 % | 5.59 % (4.99 to 5.14 % elsewhere) | ff | met |
-| model_wake_time (own) | search | at most 15 % | 7.38 % (4.56 to 7.20 % elsewhere) | fs | met |
+| model_wake_time (own) | search | at most 15 % | 7.38 % (4.56 to 7.20 % elsewhere); 7.41 % (4.58 to 7.26 %) in run O, with the encoder block run at reltol 2e-4 | fs | met |
 | trim_code_agreement | cosim | at most 1 code | 0 (code 3 on the transistors and on the model at ss and ff) | ss, ff | met |
 | cosim_latch_errors (own) | cosim | 0 bits | 0 | ss, ff | met |
 | controller_bench, controller_reset, flow rows | controller, flow | 0 / 0 ns | setup slack 5.719 ns, hold slack 0.111 ns | | met |
@@ -116,9 +116,10 @@ each corner and the write row 5 at ss.
 | wake_peak_fast, wake_peak_slow (own) | standby, modes | at most 10 % of vdd | 6.71 % at ff, 3.97 % at ss | ff, ss | met |
 | core: miss_fall, DRC, LVS, extraction | signoff/core.toml | | miss_fall_corners (stretch) 236.7 ps at ss | | met |
 
-All four planted faults were caught: trim_switch_off (trim_step_min -0.3 ps), flag_driver_length
+All four planted faults were caught in run L: trim_switch_off (trim_step_min -0.3 ps), flag_driver_length
 (search_time_slow 3.329 ns), controller_guard_two (controller_bench, 4 failures) and
-flag_reset_on_wake (modes_typ, 12 wrong outputs); core_drain_open fails the core's LVS.
+flag_reset_on_wake (modes_typ, 12 wrong outputs); core_drain_open fails the core's LVS. Since b8a6471
+flag_driver_length is aimed at window_top, which it failed with 4.567 ns (at most 2.85) in run O.
 
 The trimmed code is 3 at every corner and in every sense sample (first pass at code 0), which leaves
 the highest passing code two below MAX_PASS. The macro's sweep at tt passes at code 0, where the trim
@@ -153,31 +154,41 @@ CPU in run J on the first and 3274.9 s in run M on the second, about 1.7 times a
   44,572 s (742.9 min) of CPU over 59 runs, 44,913 s of user time and 6562 s (109.4 min; 1:49:28 by
   /usr/bin/time) of wall time; SIGNOFF PASS on both configurations (centam 30 of 30 rows, 4 of 4
   faults), with every figure equal to run L's.
+- Run O, on the second machine: .ci/run at b8a6471 (the encoder block run on KLU at reltol 2e-4, the
+  flag-driver fault aimed at window_top) in a clone whose path has a capital letter, with an empty
+  HOME; benches 40,433 s (673.9 min) of CPU over 57 runs, 46,167 s of user time and 7104 s (118.4
+  min) of wall time; SIGNOFF FAIL on centam because both cosim runs failed: ngspice lowercases the
+  deck and lost the controller image's path (fixed in d9969a5); every other row of 30 met, 4 of 4
+  faults caught; SIGNOFF PASS on core.
 
-| bench | runs | run L (first machine) | each run | run M (second machine) | each run | run N (second machine) | each run |
-|---|---|---|---|---|---|---|---|
-| function | 5 | 8534 s | 1641 to 1798 s | 12,908 s in 4 runs | 3083 to 3416 s; ss stopped at 60 min | 13,873 s | 2690 to 2881 s |
-| sense | 25 | 5774 s | 213 to 267 s | 13,339 s | 362 to 678 s | 10,221 s | 306 to 482 s |
-| search | 5 | 3264 s | 596 to 754 s | 4917 s | 887 to 1099 s | 5108 s | 958 to 1104 s |
-| cosim | 2 | 2710 s | 1321 (ss), 1390 s (ff) | 3918 s | 2007 (ss), 1911 s (ff) | 4739 s | 2426 (ss), 2313 s (ff) |
-| pins | 2 | 1325 s | 597 (ff), 727 s (ss) | 2100 s | 909 (ff), 1191 s (ss) | 2292 s | 1044 (ff), 1248 s (ss) |
-| modes | 2 | 1184 s | 490 (tt), 694 s (ss) | 2013 s | 867 (tt), 1146 s (ss) | 2109 s | 875 (tt), 1234 s (ss) |
-| write | 5 | 717 s | 112 to 255 s | 922 s | 175 to 199 s | 1255 s | 200 to 436 s |
-| power | 1 | 419 s | | 615 s | | 734 s | |
-| window | 1 | 322 s | | 581 s | | 555 s | |
-| trim | 1 | 260 s | | 375 s | | 504 s | |
-| standby | 1 | 217 s | | 352 s | | 396 s | |
-| flow | 1 | 72 s | | not printed | | 142 s | |
-| controller | 1 | 0.1 s | | not printed | | 0.2 s | |
-| core_miss (signoff/core.toml) | 3 | 74 s | 24 to 26 s | not printed | | 110 s | 34 to 40 s |
-| planted faults | 4 | 1389 s | search ss 770 s, modes tt 430 s, trim 190 s | 1975 s | search ss 876 s, modes tt 853 s, trim 245 s | 2537 s | search ss 1364 s, modes tt 753 s, trim 420 s |
+| bench | runs | run L (first machine) | each run | run M (second machine) | each run | run N (second machine) | each run | run O (second machine) | each run |
+|---|---|---|---|---|---|---|---|---|---|
+| function | 5 | 8534 s | 1641 to 1798 s | 12,908 s in 4 runs | 3083 to 3416 s; ss stopped at 60 min | 13,873 s | 2690 to 2881 s | 14,981 s | 2812 to 3097 s |
+| sense | 25 | 5774 s | 213 to 267 s | 13,339 s | 362 to 678 s | 10,221 s | 306 to 482 s | 10,082 s | 346 to 448 s |
+| search | 5 | 3264 s | 596 to 754 s | 4917 s | 887 to 1099 s | 5108 s | 958 to 1104 s | 5836 s | 1107 to 1213 s |
+| cosim | 2 | 2710 s | 1321 (ss), 1390 s (ff) | 3918 s | 2007 (ss), 1911 s (ff) | 4739 s | 2426 (ss), 2313 s (ff) | failed, no CPU printed | |
+| pins | 2 | 1325 s | 597 (ff), 727 s (ss) | 2100 s | 909 (ff), 1191 s (ss) | 2292 s | 1044 (ff), 1248 s (ss) | 2145 s | 983 (ff), 1162 s (ss) |
+| modes | 2 | 1184 s | 490 (tt), 694 s (ss) | 2013 s | 867 (tt), 1146 s (ss) | 2109 s | 875 (tt), 1234 s (ss) | 1939 s | 821 (tt), 1117 s (ss) |
+| write | 5 | 717 s | 112 to 255 s | 922 s | 175 to 199 s | 1255 s | 200 to 436 s | 1288 s | 204 to 445 s |
+| power | 1 | 419 s | | 615 s | | 734 s | | 780 s | |
+| window | 1 | 322 s | | 581 s | | 555 s | | 572 s | |
+| trim | 1 | 260 s | | 375 s | | 504 s | | 491 s | |
+| standby | 1 | 217 s | | 352 s | | 396 s | | 395 s | |
+| flow | 1 | 72 s | | not printed | | 142 s | | 151 s | |
+| controller | 1 | 0.1 s | | not printed | | 0.2 s | | 0.2 s | |
+| core_miss (signoff/core.toml) | 3 | 74 s | 24 to 26 s | not printed | | 110 s | 34 to 40 s | 125 s | 38 to 45 s |
+| planted faults | 4 | 1389 s | search ss 770 s, modes tt 430 s, trim 190 s | 1975 s | search ss 876 s, modes tt 853 s, trim 245 s | 2537 s | search ss 1364 s, modes tt 753 s, trim 420 s | 1648 s | window ss 531 s, modes tt 724 s, trim 393 s |
 
 On the second machine run N's benches took 44,572 s against run M's 44,013 s printed and about
 47,700 s with the stopped run and the unprinted ones counted: about 7 % less, not half. The function
 bench now finishes at every corner (2881 s at ss, inside its 60-minute time-out, where run M's
 stopped), and the sense benches fell by a quarter; the wake path's added devices and wire loads took
 up the rest in search, cosim, write and the faults. The wall time, 109.4 minutes, is not within 60
-minutes. Both stay open in signoff/pending.
+minutes. Run O's function bench, whose decks had not changed, took 5 to 12 % more CPU a corner than in
+run N, which is of the order of what its changes saved (the faults 1648 s against 2537 s, the search
+bench's block runs about 100 s a corner), and its wall time was 118.4 minutes. A third attempt found
+nothing else that keeps every figure within 1 % (doc/notes/verification-cost.md), so the CPU sum, the
+wall time and the function bench's CPU stay open in signoff/pending with these figures.
 
 ## Using it
 
