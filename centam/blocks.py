@@ -22,7 +22,6 @@ REPLICA_COLUMN = 15
 GRID = 13
 CLEAR_MISS = GRID
 CLEAR_MISS_NS = 1.0
-ENCODE_RELTOL = "2e-4"
 COARSE_PS = (-60.0, 360.0)
 
 
@@ -441,13 +440,11 @@ def encode_deck_text(header, netlist, supply, temp, vdd, v_trip, events, se_dela
     that hits holds its matchline at the supply. Returns the deck and the clock edges."""
     cells = Path(netlist).read_text()
     edges = [EDGE_NS * 1e-9 + k * period for k in range(len(events))]
-    # KLU gave the same T_ENCODE as the Sparse solver to 0.01 ps; reltol 2e-4 in place of the header's 1e-4
-    # moved it by 0.07 % at tt and took 35 % less CPU (doc/notes/verification-cost.md)
+    # The Sparse solver and the header's tolerance: with KLU ngspice found a singular matrix at a PSP noise
+    # node at the ff process's trim conditions (doc/notes/verification-cost.md)
     lines = ["* centam hit encoder delay after the flags",
              f".include {header}", f".include {netlist}",
-             f".param supply = {{{supply}}}",
-             f".option {SOLVER}",
-             f".option reltol={ENCODE_RELTOL}"]
+             f".param supply = {{{supply}}}"]
     if temp:
         lines.append(f".temp {{{temp}}}")
     lines += ["Vdd vdd 0 {supply}", "Vbench vbench 0 {supply}"]

@@ -501,8 +501,9 @@ about 1.7 times slower. Figures come from the macro with the extracted core and 
        time-out, 2:00:31 of wall time, SIGNOFF FAIL; run N (2b4096b) 44,572 s over 59 runs, the
        function bench 2690 to 2881 s a corner, 109.4 min of wall time, SIGNOFF PASS. Not met: about
        7 % less CPU than run M, not half; the wake path's devices and wire loads took up the cuts.
-       A third attempt (doc/notes/verification-cost.md) put the encoder block run on KLU at reltol
-       2e-4 and aimed the flag-driver fault at window_top (faults 1648 s against 2537 s), and found
+       A third attempt (doc/notes/verification-cost.md) aimed the flag-driver fault at window_top
+       (faults 1648 s against 2537 s), put the encoder block run on KLU at reltol 2e-4 and took it
+       back (a singular matrix at ff in the cosim bench), and found
        no tolerance, step, solver or pacing setting of the function bench that saves CPU; run O
        (b8a6471, same machine) 40,433 s over 57 runs without its two cosim runs, which failed on a
        path with capitals (fixed in d9969a5), and 118.4 min of wall time, its function bench 5 to

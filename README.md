@@ -186,7 +186,7 @@ stopped), and the sense benches fell by a quarter; the wake path's added devices
 up the rest in search, cosim, write and the faults. The wall time, 109.4 minutes, is not within 60
 minutes. Run O's function bench, whose decks had not changed, took 5 to 12 % more CPU a corner than in
 run N, which is of the order of what its changes saved (the faults 1648 s against 2537 s, the search
-bench's block runs about 100 s a corner), and its wall time was 118.4 minutes. A third attempt found
+bench's block runs about 100 s a corner, since taken back), and its wall time was 118.4 minutes. A third attempt found
 nothing else that keeps every figure within 1 % (doc/notes/verification-cost.md), so the CPU sum, the
 wall time and the function bench's CPU stay open in signoff/pending with these figures.
 

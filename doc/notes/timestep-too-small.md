@@ -53,7 +53,9 @@ ngspice-45 installed here. In that routine an OSDI device adds nothing to ngspic
 but a flag when its own limiting acted, so Newton is judged on the node voltages alone. Every PSP103
 instance carries an internal node NOI for induced gate noise, with a conductance 1/mig to ground and
 a charge CGeff V(NOI); mig is clipped to 1e-40 when the channel-noise branch is skipped. In a transient
-V(NOI) stays at zero, so this node was not shown to start the stop; it is where a next look would go.
+V(NOI) stays at zero, so this node was not shown to start the stop; it is where a next look would go. The
+encoder block run on KLU at the ff process's trim conditions stopped with 'singular matrix', and
+ngspice named such a node (xenc.xmaddr1_p4's NOI); on the Sparse solver the same deck ran through.
 
 Each run below is the function bench's deck at tt (extracted core, reltol 1e-3, chgtol 1e-13) cut to
 its first 30 ns, the power-up and three writes, on this machine with other runs beside it:

@@ -129,10 +129,16 @@ reltol 1e-4, with 1945 of its 6755 time points rejected:
 |---|---|---|
 | Sparse solver, reltol 1e-4 (before) | 261 s | 323.65 ps |
 | KLU, reltol 1e-4 | 225 s | 323.65 ps |
-| KLU, reltol 2e-4 (kept) | 169 s | 323.86 ps (+0.07 %) |
+| KLU, reltol 2e-4 | 169 s | 323.86 ps (+0.07 %) |
 | KLU, reltol 1e-3 | 114 s | 327.53 ps (+1.2 %) |
 
-The capture runs take KLU too. The search path run (two codes, 180 s) was tried at reltol 2e-4 (136 s)
+KLU at reltol 2e-4 went into b8a6471 and ran at every corner of the search bench and in run O, but in
+the cosim bench at ff (the ff process at the trim conditions, 1.2 V and 27 C) ngspice stopped the
+encoder run with 'singular matrix', naming the noise node NOI of a PSP instance in the encoder
+(timestep-too-small.md), and run O's cosim run at ff shows the same warning. The same deck on the
+Sparse solver ran through (177 s). So the encoder run is back on the Sparse solver at the header's
+tolerance, as before; the gain is given up. The capture runs take KLU, which ran at all seven block
+run conditions tried (the search bench's five corners, the cosim bench's two). The search path run (two codes, 180 s) was tried at reltol 2e-4 (136 s)
 and 1e-3 (90 s), but its parameters moved by up to 1.7 % (the miss slope) and 5.1 %, so it keeps the
 header's tolerance. The pins bench's own deck is the other one without KLU. With KLU its operating
 point failed at ss ('Transient op failed, timestep too small', node xb_clk.net1 named) and ngspice
