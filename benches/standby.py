@@ -31,6 +31,8 @@ def sequence(words):
     cycles += [Cycle("idle", clock=False, sleep=True) for _ in range(SLEEP_CYCLES)]
     cycles += [Cycle("idle", clock=False) for _ in range(WAKE_CYCLES)]
     cycles += [Cycle("search", key)]
+    # a clear after the wake's search must drop the flags it raised
+    cycles += [Cycle("clear")]
     return cycles
 
 
@@ -52,11 +54,14 @@ def main():
     log(f"awake with the clock stopped low: {awake * 1e6:.3f} uA; asleep: {sleep * 1e6:.3f} uA")
 
     # every output after the first search, low through sleep and wake, right after the search that follows
+    # and low again after the clear
     expected = hits(words, words[WORD])
     checks = [(FIRST_EDGE + PERIOD - 0.2e-9, expected, "after the first search")]
-    for k in range(asleep_from, len(cycles) - 1):
+    search = len(cycles) - 2
+    for k in range(asleep_from, search):
         checks.append((FIRST_EDGE + k * PERIOD + SLEEP_DELAY + 1e-9, 0, f"cycle {k}, {'asleep' if cycles[k].sleep else 'awake'}"))
-    checks.append((FIRST_EDGE + len(cycles) * PERIOD - 0.2e-9, expected, "after the search that follows the wake"))
+    checks.append((FIRST_EDGE + (search + 1) * PERIOD - 0.2e-9, expected, "after the search that follows the wake"))
+    checks.append((FIRST_EDGE + (search + 2) * PERIOD - 0.2e-9, 0, "after the clear"))
     wrong = 0
     for when, flag_word, what in checks:
         seen = outputs(result, when, here.vdd)
@@ -76,7 +81,7 @@ def main():
         f"highest output {pin} at {peak * here.vdd * 1e3:.1f} mV, {(when - start) * 1e9:.3f} ns")
 
     sleep_falls = FIRST_EDGE + (asleep_from + SLEEP_CYCLES - 1) * PERIOD + SLEEP_DELAY
-    wake = FIRST_EDGE + (len(cycles) - 1) * PERIOD - sleep_falls
+    wake = FIRST_EDGE + search * PERIOD - sleep_falls
     report("leakage_ua", round(sleep * 1e6, 4))
     report("awake_leakage_ua", round(awake * 1e6, 4))
     report("wrong_outputs", wrong)

@@ -401,6 +401,7 @@ def run_capture(folder, supply, temp, vdd, v_trip, times, log, header=None, netl
 # encoder delay: flag edges through the hit encoder to the wake pins
 
 ENCODE_PERIOD_NS = 3.0
+ENCODE_RELTOL = "2e-4"
 # time after the flags for the encoder to settle and for the read before the next edge
 ENCODE_SETTLE_NS = 1.5
 # both ends of the array together, which raises multi
@@ -440,10 +441,11 @@ def encode_deck_text(header, netlist, supply, temp, vdd, v_trip, events, se_dela
     that hits holds its matchline at the supply. Returns the deck and the clock edges."""
     cells = Path(netlist).read_text()
     edges = [EDGE_NS * 1e-9 + k * period for k in range(len(events))]
-    # The Sparse solver and the header's tolerance: with KLU ngspice found a singular matrix at a PSP noise
-    # node at the ff process's trim conditions (doc/notes/verification-cost.md)
+    # The Sparse solver: with KLU ngspice found a singular matrix at a PSP noise node at the ff process's
+    # trim conditions. reltol 2e-4 moved T_ENCODE by 0.2 % at most (doc/notes/verification-cost.md)
     lines = ["* centam hit encoder delay after the flags",
              f".include {header}", f".include {netlist}",
+             f".option reltol={ENCODE_RELTOL}",
              f".param supply = {{{supply}}}"]
     if temp:
         lines.append(f".temp {{{temp}}}")

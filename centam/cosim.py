@@ -39,6 +39,8 @@ LATCHED.update({f"trim[{i}]": f"xdut.t[{i}]" for i in range(4)})
 
 # The transient stops on finished, so ngspice reports exactly this once.
 STOPPED = "tran simulation interrupted"
+# ngspice's default truncation error factor
+TRTOL = 7
 
 
 def _digital(name):
@@ -134,7 +136,10 @@ def deck_text(header, netlist, supply_value, image):
     saves = ["clk"] + [_analog(name) for name in RESULTS] + OUTPUTS + [LATCHED[name] for name in OUTPUTS]
     quoted = " ".join(f'"{name}"' for name in saves)
     stop = edges[-1] + half
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+    # ngspice cuts trtol from 7 to 1 for the whole circuit once it holds an XSPICE 'A' device; the bridges
+    # and the controller are event-driven, so the macro keeps the step control of every other bench
+    # (doc/notes/verification-cost.md)
+    lines += [".control", "set num_threads=1", f"set xtrtol={TRTOL}", "set wr_singlescale", "set wr_vecnames",
               f"save {quoted}",
               f"stop when v(n_finished) > {threshold:.4f}",
               f"tran 50p {stop:.4e} 0 0.1n uic",

@@ -245,3 +245,19 @@ def test_encode_period_grows_with_slow_flags_in_half_nanoseconds():
         blocks.encode_period(0.9e-9, 0.0)
     with pytest.raises(RunError):
         blocks.encode_period(float("nan"), 0.4e-9)
+
+
+def test_encode_deck_runs_on_the_sparse_solver_at_its_own_tolerance(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sense_latch ml pre_b se clr frst match vdd vss\n.ends\n"
+                       ".subckt hit_encoder " + " ".join(f"match[{i}]" for i in range(15, -1, -1))
+                       + " hit hit_addr[3] hit_addr[2] hit_addr[1] hit_addr[0] multi vdd vss\n.ends\n")
+    deck, edges = blocks.encode_deck_text("header.spice", netlist, 1.2, None, 1.2, 0.6, blocks.encode_events(),
+                                          0.9e-9, -1e9, -1e9)
+    lines = deck.splitlines()
+    assert not any(line.lower().startswith(".option klu") for line in lines)
+    options = [k for k, line in enumerate(lines) if line.startswith(".option reltol")]
+    assert [lines[k] for k in options] == [".option reltol=2e-4"]
+    # after the header, whose reltol it replaces
+    assert options[0] > lines.index(".include header.spice")
+    assert len(edges) == len(blocks.encode_events())

@@ -153,3 +153,12 @@ def test_deck_names_the_controller_image_by_file_name_alone(tmp_path):
     line = next(line for line in deck.splitlines() if line.startswith(".model controller"))
     assert 'sim_args=["controller.vvp"]' in line
     assert "Run_Folder" not in deck
+
+
+def test_macro_keeps_the_default_truncation_error_factor(tmp_path):
+    # without xtrtol ngspice runs the whole macro at trtol 1 because of the bridges
+    lines = _deck_lines(tmp_path)
+    control = lines.index(".control")
+    settings = [line for line in lines[control:] if line.startswith("set xtrtol")]
+    assert settings == ["set xtrtol=7"]
+    assert lines.index(settings[0]) < next(k for k, line in enumerate(lines) if line.startswith("tran "))
