@@ -27,9 +27,10 @@ def main():
     saves = ["xdut.se"] + [f"xdut.ml[{i}]" for i in range(WORDS)] + [f"xdut.xsa[{i}].sense" for i in range(WORDS)]
     # the run ends in the last search's high phase: its flags are valid well before the clock falls
     stop_ns = (len(cycles) - 1) * PERIOD * 1e9 + FLAGS_NS
-    # reltol 2e-4 moved no sense row's figure by more than 0.5 % at tt and ss (doc/notes/verification-cost.md);
-    # the trim sweep keeps the header's 1e-4, because its code-0 decision sits close to the capture boundary
-    run = Run(cycles=cycles, code=code, words=words, saves=saves, stop_ns=stop_ns, reltol="2e-4")
+    # reltol 3e-4 moved no sense row's figure by more than 0.4 %, and no sample's by 1 %, against 2e-4
+    # (doc/notes/verification-cost.md); the trim sweep keeps the header's 1e-4, because its code-0 decision
+    # sits close to the capture boundary
+    run = Run(cycles=cycles, code=code, words=words, saves=saves, stop_ns=stop_ns, reltol="3e-4")
     result = simulate(run, here.folder / "sense")
     wave = result.wave
     time = wave["time"]

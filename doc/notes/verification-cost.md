@@ -156,3 +156,78 @@ bench, and the simulated nanoseconds are the rows, corners, samples and timed se
 half of run M's CPU is out of reach with what was tried, and ci:cpu_sum, ci:wall_time and
 ci:function_cpu stay in signoff/pending with their best figures. What could still move it is outside
 the benches' settings: a cheaper evaluation of the kit's MOS model, or fewer devices in the macro.
+
+## Fourth attempt: the cosimulation's step control and the order of the runs
+
+The third attempt left the clean-clone run at 118.4 minutes on the 8-core machine (run O), within
+two minutes of the 120-minute cut-off, so a CI machine a little slower than this one stops it. The
+timeline of run O shows where the wall time went: the cosimulation runs start at 65 minutes, after
+the sense samples that the specification's rows ask for first, and take 40 minutes each, so for the
+last ten minutes of the spec check six of the eight cores stood idle; then the planted faults ran for
+12.3 minutes, the longest of them the modes bench at tt. This attempt went after those two, and
+measured each change side by side on decks that run O wrote (the same macro netlist), with `rusage all`.
+
+Each cosimulation log starts with "Reducing trtol to 1 for xspice 'A' devices": ngspice sets the
+truncation error factor of the whole circuit from 7 to 1 once it holds an XSPICE device, and here
+those are only the bridges and the controller's d_cosim, which are event-driven. `set xtrtol=7` in
+the deck's control section keeps the default:
+
+| cosimulation, trim conditions | trtol | fuse code | latch errors | edges checked | transient CPU |
+|---|---|---|---|---|---|
+| ss process | 1 (before) | 3 | 0 | 20 | 1688.8 s |
+| ss process | 7 | 3 | 0 | 20 | 977.6 s (15,776 iterations, 3954 points) |
+| ff process | 1 (before) | 3 | 0 | 20 | 1702.4 s |
+| ff process | 7 | 3 | 0 | 20 | 965.5 s (14,453 iterations, 4020 points) |
+
+The run stops on the controller's finished at 214.18 ns (ss) and 214.15 ns (ff) either way. The
+figures are codes and counts, and the 0.1 ns step limit stays.
+
+The encoder block run goes to reltol 2e-4 and stays on the Sparse solver, which ran through at the ff
+process's trim conditions where KLU had found a singular matrix. T_ENCODE moved from 323.65 to
+323.86 ps at tt and from 263.95 to 264.44 ps (0.19 %) at the ff process at 1.2 V and 27 C, with
+20,028 and 20,203 Newton iterations against 25,358 and 25,021 (about a fifth less).
+
+The sense transient goes from reltol 2e-4 to 3e-4. On eight of run O's samples (the worst of each row
+among them, and one of every corner) every flag stayed right and the figures moved as follows:
+
+| sample | match_margin_mv | miss_margin_mv | se_slack_ps |
+|---|---|---|---|
+| ff 3 | 578.2 to 578.5 | 543.6 to 542.9 | 235.8 to 235.0 |
+| ff 2 | 576.2 to 574.9 | 553.2 to 552.5 | 242.1 to 241.4 |
+| ff 5 | 560.5 to 562.2 | 583.8 to 584.2 | 262.2 to 262.3 |
+| sf 5 | 407.0 to 405.6 | 567.5 to 568.5 | 577.7 to 575.8 |
+| sf 3 | 415.8 to 416.7 | 537.2 to 535.5 | 532.7 to 531.8 |
+| tt 3 | 526.9 to 525.9 | 560.8 to 561.4 | 369.7 to 368.6 |
+| ss 5 | 445.1 to 447.1 | 574.9 to 573.9 | 796.4 to 796.8 |
+| fs 3 | 631.2 to 636.1 | 572.5 to 568.8 | 262.9 to 260.4 |
+
+The rows' worst figures (match at sf 5, miss at sf 3, slack at ff 3) moved by 0.34 % at most, and the
+largest move of any sample was 0.95 % (se slack of fs 3). Four of the samples run side by side at both settings
+took 3071 against 3430 Newton iterations (ff 3), 3349 against 3757 (fs 3), 3492 against 4032 (ss 5) and
+3146 against 3593 (tt 3), and 10 to 16 % less transient CPU (249.3 against 278.5 s at ff 3).
+
+The planted fault flag_reset_on_wake (a clear that leaves the flags standing) was caught only by the
+modes bench, the one bench with a clear, which at tt took 724 s in run O's fault stage. The standby
+bench at ff now ends on a clear after the wake's search and checks that the flags and wake outputs
+fall; the fault is aimed at its row sleep_wake_outputs. With the patch applied to a copy the standby
+bench at ff gave 4 wrong outputs (flags 0008 and hit, hit_addr and multi still up after the clear) in
+408.9 s; without it 0 wrong outputs in 424 s, leakage 0.8542 uA and wake peak 6.71 % as before.
+
+signoff starts the runs in the order of the rows, the specification's first, so the project's own rows
+now ask for the longest runs first (modes at ss, pins at ss and ff, modes at tt, window) and the five
+short write samples last. Replayed on run O's timeline with the cosimulation at 0.55 of its time, the
+spec check ends at about 88 minutes with this order and at 92 with the old one.
+
+Tried and not kept:
+
+- Tolerances on the function bench (its first 60 ns at tt, eight runs side by side): vntol 1e-4 took
+  4112 Newton iterations against 4204, vntol 1e-5 4157, abstol 1e-10 4182, reltol 1e-2 4016, reltol
+  1e-2 with vntol 1e-4 and abstol 1e-9 3915, reltol 5e-3 4086, itl4 = 4 4204, all with 1322 to 1326
+  points. At a 0.05 ns step Newton needs about three iterations a point whatever the tolerance.
+- The power-up from the initial conditions (2 ns, 605 iterations in a trim sweep at reltol 1e-4): with
+  every node of the circuit given its value at 2 ns as an initial condition it still took 279, and with
+  only the supplies, matchlines, search, bit and word lines and the control nets 808. A bench cannot
+  know every node's rest value before its own power-up, so this stays.
+- The pins bench: one trial of its deck alone took 111.7 s, 6150 iterations for 1188 accepted and 451
+  rejected points on about 1500 devices (14 ms an iteration). Its ten trials are a bisection, each on
+  the last, and were left as they are.
