@@ -433,7 +433,8 @@ row of a bench below.
      - high
      - valid acts at capture through a seventeenth compare stack on ml, and a clear resets the
        flags in the latch; planted fault flag_reset_on_wake
-     - modes bench, every output after every cycle; fault flag_reset_on_wake on row modes_typ
+     - modes bench, every output after every cycle; standby bench, a clear after the wake's search;
+       fault flag_reset_on_wake on row sleep_wake_outputs (on modes_typ before aad2f37)
      - run H: 0 wrong outputs at tt and ss; the write after the clear left every output low
    * - Sleep and power-up leave random flags
      - Latches on the switched supply wake at random, and with the valid bits kept hit is high

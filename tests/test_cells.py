@@ -187,3 +187,48 @@ def test_function_bench_starts_at_the_complement():
     function = _bench("function")
     for held, word in zip(function.held(), function.PATTERN, strict=True):
         assert held ^ word == 0xFFFF
+
+
+def test_function_halves_hold_the_writes_and_the_32_searches():
+    function = _bench("function")
+    first, second = function.first_half(), function.second_half()
+    assert [(c.op, c.addr, c.din) for c in first[:16]] == [("write", i, w) for i, w in enumerate(function.PATTERN)]
+    assert [(c.op, c.din) for c in first[16:]] == [("search", w) for w in function.PATTERN]
+    # the second run repeats the first's last search before its idle cycle and rewrite
+    assert [(c.op, c.din) for c in second[:3]] == [("search", function.PATTERN[15]), ("idle", 0),
+                                                  ("write", function.PATTERN[3])]
+    misses = [c.din ^ function.PATTERN[i] for i, c in enumerate(second[3:])]
+    assert misses == [1 << i for i in range(16)]
+    assert sum(c.op == "search" for c in first + second[1:]) == 32
+
+
+def _check(function, words, counted_from, hold_ns=0.0):
+    from centam.harness import Run
+    run = Run(cycles=function.second_half(), code=3)
+    times = [function.sample_time(run, k) for k in range(len(run.cycles))]
+    def flags(result, when, vdd):
+        k = min(range(len(times)), key=lambda i: abs(times[i] - when))
+        return words[k] if abs(times[k] - when) < 1e-12 else words[-1]
+    original = function.flags
+    function.flags = flags
+    try:
+        return function.check(run, None, 1.2, "test", hold_ns, counted_from)
+    finally:
+        function.flags = original
+
+
+def test_function_check_counts_searches_and_held_flags():
+    function = _bench("function")
+    cycles = function.second_half()
+    right = [function.hits(function.PATTERN, c.din) if c.op == "search" else None for c in cycles]
+    right[1] = right[2] = right[0]
+    assert _check(function, right, 1) == (256, 0)
+    # a wrong repeated search is a hold error, not a counted search
+    wrong_first = [right[0] ^ 1] + right[1:]
+    assert _check(function, wrong_first, 1) == (256, 1)
+    # a counted search with two wrong flags, and a flag that moves in the idle cycle
+    wrong = list(right)
+    wrong[5] ^= 0b11
+    wrong[1] ^= 0b100
+    assert _check(function, wrong, 1) == (254, 1)
+    assert _check(function, wrong, 0) == (270, 1)
