@@ -508,7 +508,13 @@ about 1.7 times slower. Figures come from the macro with the extracted core and 
        no tolerance, step, solver or pacing setting of the function bench that saves CPU; run O
        (b8a6471, same machine) 40,433 s over 57 runs without its two cosim runs, which failed on a
        path with capitals (fixed in d9969a5), and 118.4 min of wall time, its function bench 5 to
-       12 % dearer than in run N on the same decks. Out of reach with what was tried:
+       12 % dearer than in run N on the same decks. A fourth attempt kept the cosimulation at
+       ngspice's default trtol (ngspice cuts it to 1 for XSPICE devices; 1690 to 977 s a run with
+       the same codes), put the encoder block run at reltol 2e-4 and the sense transient at 3e-4
+       (no row's figure moved by 0.4 %), aimed the flag-reset fault at the standby bench, ordered
+       the project's own rows longest first, and raised the function bench's time-out to 90
+       minutes after run P stopped it at ff and ss; run R (1ce8aa3) 45,597 s over 59 runs with
+       the cosim runs, 105.4 min of wall time, SIGNOFF PASS. Out of reach with what was tried:
        ci:cpu_sum, ci:wall_time and ci:function_cpu stay in signoff/pending
    * - The wake outputs miss 3.0 ns at ss, and the window's top further
      - At ss the last wake output came 3.065 ns after clk at the fused code 4 and 3.183 ns at code

@@ -95,9 +95,9 @@ each corner and the write row 5 at ss.
 | search_time | search | at most 3.0 ns | 1.851 ns (tt 1.069, ff 0.747, sf 1.408, fs 0.834) | ss | met |
 | search_time_typ (stretch) | search | at most 2.0 ns | 1.069 ns | tt | met |
 | function_typ, function | function | at least 512 flags | 512 at every corner, no hold error | all | met |
-| match_margin | sense | at least 250 mV | 407.0 mV | sf sample 5 | met |
-| miss_margin | sense | at least 50 mV | 537.2 mV | sf sample 3 | met |
-| se_slack | sense | at least 60 ps | 235.8 ps (up to 796.4 ps) | ff sample 3 | met |
+| match_margin | sense | at least 250 mV | 405.6 mV (407.0 mV at reltol 2e-4 in run O) | sf sample 5 | met |
+| miss_margin | sense | at least 50 mV | 535.5 mV (537.2 mV in run O) | sf sample 3 | met |
+| se_slack | sense | at least 60 ps | 235.0 ps (235.8 ps in run O) | ff sample 3 | met |
 | sense_wrong_flags (own) | sense | 0 flags | 0 in every sample, each passing at code 0 | all | met |
 | trim_span, steps | trim | at least 750 ps, 50 to 60 ps | 838.1 ps, 53.0 to 58.2 ps | tt | met |
 | power | power | at most 0.6 mW | 0.494 mW | tt | met |
@@ -119,7 +119,9 @@ each corner and the write row 5 at ss.
 All four planted faults were caught in run L: trim_switch_off (trim_step_min -0.3 ps), flag_driver_length
 (search_time_slow 3.329 ns), controller_guard_two (controller_bench, 4 failures) and
 flag_reset_on_wake (modes_typ, 12 wrong outputs); core_drain_open fails the core's LVS. Since b8a6471
-flag_driver_length is aimed at window_top, which it failed with 4.567 ns (at most 2.85) in run O.
+flag_driver_length is aimed at window_top, which it failed with 4.567 ns (at most 2.85) in run O. Since
+aad2f37 the standby bench ends on a clear after the wake's search, and flag_reset_on_wake is aimed at its
+row sleep_wake_outputs; run R caught all four faults in 561 s.
 
 The trimmed code is 3 at every corner and in every sense sample (first pass at code 0), which leaves
 the highest passing code two below MAX_PASS. The macro's sweep at tt passes at code 0, where the trim
@@ -161,23 +163,35 @@ CPU in run J on the first and 3274.9 s in run M on the second, about 1.7 times a
   deck and lost the controller image's path (fixed in d9969a5); every other row of 30 met, 4 of 4
   faults caught; SIGNOFF PASS on core.
 
-| bench | runs | run L (first machine) | each run | run M (second machine) | each run | run N (second machine) | each run | run O (second machine) | each run |
-|---|---|---|---|---|---|---|---|---|---|
-| function | 5 | 8534 s | 1641 to 1798 s | 12,908 s in 4 runs | 3083 to 3416 s; ss stopped at 60 min | 13,873 s | 2690 to 2881 s | 14,981 s | 2812 to 3097 s |
-| sense | 25 | 5774 s | 213 to 267 s | 13,339 s | 362 to 678 s | 10,221 s | 306 to 482 s | 10,082 s | 346 to 448 s |
-| search | 5 | 3264 s | 596 to 754 s | 4917 s | 887 to 1099 s | 5108 s | 958 to 1104 s | 5836 s | 1107 to 1213 s |
-| cosim | 2 | 2710 s | 1321 (ss), 1390 s (ff) | 3918 s | 2007 (ss), 1911 s (ff) | 4739 s | 2426 (ss), 2313 s (ff) | failed, no CPU printed | |
-| pins | 2 | 1325 s | 597 (ff), 727 s (ss) | 2100 s | 909 (ff), 1191 s (ss) | 2292 s | 1044 (ff), 1248 s (ss) | 2145 s | 983 (ff), 1162 s (ss) |
-| modes | 2 | 1184 s | 490 (tt), 694 s (ss) | 2013 s | 867 (tt), 1146 s (ss) | 2109 s | 875 (tt), 1234 s (ss) | 1939 s | 821 (tt), 1117 s (ss) |
-| write | 5 | 717 s | 112 to 255 s | 922 s | 175 to 199 s | 1255 s | 200 to 436 s | 1288 s | 204 to 445 s |
-| power | 1 | 419 s | | 615 s | | 734 s | | 780 s | |
-| window | 1 | 322 s | | 581 s | | 555 s | | 572 s | |
-| trim | 1 | 260 s | | 375 s | | 504 s | | 491 s | |
-| standby | 1 | 217 s | | 352 s | | 396 s | | 395 s | |
-| flow | 1 | 72 s | | not printed | | 142 s | | 151 s | |
-| controller | 1 | 0.1 s | | not printed | | 0.2 s | | 0.2 s | |
-| core_miss (signoff/core.toml) | 3 | 74 s | 24 to 26 s | not printed | | 110 s | 34 to 40 s | 125 s | 38 to 45 s |
-| planted faults | 4 | 1389 s | search ss 770 s, modes tt 430 s, trim 190 s | 1975 s | search ss 876 s, modes tt 853 s, trim 245 s | 2537 s | search ss 1364 s, modes tt 753 s, trim 420 s | 1648 s | window ss 531 s, modes tt 724 s, trim 393 s |
+- Run R, on the second machine: .ci/run at 1ce8aa3 (the cosimulation at ngspice's default trtol, the
+  encoder block run at reltol 2e-4 on the Sparse solver, the sense transient at reltol 3e-4, the standby
+  bench's clear and the flag-reset fault aimed at it, the project's own rows ordered longest first, and
+  the function bench's time-out at 90 minutes) with an empty HOME; benches 45,597 s (760.0 min) of CPU
+  over 59 runs, the two cosim runs included (3489 s against 4739 s in run N), 45,940 s of user time and
+  6325 s (105.4 min; 1:45:31 by /usr/bin/time) of wall time; SIGNOFF PASS on both configurations
+  (centam 30 of 30 rows, 4 of 4 faults). The function bench took 52 to 68 minutes of wall time a corner
+  under the load of 13 runs on 8 cores in its first 20 minutes, which is why its time-out was raised
+  (doc/notes/function-timeout-under-load.md). Runs P (23f23ac) and Q (59f8c8e) were stopped by hand:
+  P when its function bench at ff and ss had run into the 60-minute time-out, Q when two halves of the
+  function run side by side had gained nothing after 20 minutes.
+
+| bench | runs | run L (first machine) | each run | run M (second machine) | each run | run N (second machine) | each run | run O (second machine) | each run | run R (second machine) | each run |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| function | 5 | 8534 s | 1641 to 1798 s | 12,908 s in 4 runs | 3083 to 3416 s; ss stopped at 60 min | 13,873 s | 2690 to 2881 s | 14,981 s | 2812 to 3097 s | 15,681 s | 3017 to 3278 s |
+| sense | 25 | 5774 s | 213 to 267 s | 13,339 s | 362 to 678 s | 10,221 s | 306 to 482 s | 10,082 s | 346 to 448 s | 9670 s | 351 to 443 s |
+| search | 5 | 3264 s | 596 to 754 s | 4917 s | 887 to 1099 s | 5108 s | 958 to 1104 s | 5836 s | 1107 to 1213 s | 6515 s | 1192 to 1415 s |
+| cosim | 2 | 2710 s | 1321 (ss), 1390 s (ff) | 3918 s | 2007 (ss), 1911 s (ff) | 4739 s | 2426 (ss), 2313 s (ff) | failed, no CPU printed | | 3489 s | 1657 (ff), 1832 s (ss) |
+| pins | 2 | 1325 s | 597 (ff), 727 s (ss) | 2100 s | 909 (ff), 1191 s (ss) | 2292 s | 1044 (ff), 1248 s (ss) | 2145 s | 983 (ff), 1162 s (ss) | 2533 s | 1162 (ff), 1371 s (ss) |
+| modes | 2 | 1184 s | 490 (tt), 694 s (ss) | 2013 s | 867 (tt), 1146 s (ss) | 2109 s | 875 (tt), 1234 s (ss) | 1939 s | 821 (tt), 1117 s (ss) | 2335 s | 981 (tt), 1353 s (ss) |
+| write | 5 | 717 s | 112 to 255 s | 922 s | 175 to 199 s | 1255 s | 200 to 436 s | 1288 s | 204 to 445 s | 1258 s | 184 to 416 s |
+| power | 1 | 419 s | | 615 s | | 734 s | | 780 s | | 775 s | |
+| window | 1 | 322 s | | 581 s | | 555 s | | 572 s | | 668 s | |
+| trim | 1 | 260 s | | 375 s | | 504 s | | 491 s | | 546 s | |
+| standby | 1 | 217 s | | 352 s | | 396 s | | 395 s | | 514 s, with the clear | |
+| flow | 1 | 72 s | | not printed | | 142 s | | 151 s | | 145 s | |
+| controller | 1 | 0.1 s | | not printed | | 0.2 s | | 0.2 s | | 0.2 s | |
+| core_miss (signoff/core.toml) | 3 | 74 s | 24 to 26 s | not printed | | 110 s | 34 to 40 s | 125 s | 38 to 45 s | 152 s | 50 to 51 s |
+| planted faults | 4 | 1389 s | search ss 770 s, modes tt 430 s, trim 190 s | 1975 s | search ss 876 s, modes tt 853 s, trim 245 s | 2537 s | search ss 1364 s, modes tt 753 s, trim 420 s | 1648 s | window ss 531 s, modes tt 724 s, trim 393 s | 1318 s | window ss 547 s, standby ff 392 s, trim 379 s |
 
 On the second machine run N's benches took 44,572 s against run M's 44,013 s printed and about
 47,700 s with the stopped run and the unprinted ones counted: about 7 % less, not half. The function
@@ -189,6 +203,15 @@ run N, which is of the order of what its changes saved (the faults 1648 s agains
 bench's block runs about 100 s a corner, since taken back), and its wall time was 118.4 minutes. A third attempt found
 nothing else that keeps every figure within 1 % (doc/notes/verification-cost.md), so the CPU sum, the
 wall time and the function bench's CPU stay open in signoff/pending with these figures.
+
+Run R's 45,597 s hold the two cosim runs, which run O did not print; without them the sum is 42,108 s
+against run O's 40,433 s, and the function, search, pins, modes and window benches each took 5 to 20 %
+more CPU than in run O, so the cuts of the fourth attempt (the cosimulation 1250 s less than in run N,
+the sense samples 4 % less than in run O, the faults 330 s less) are within the run-to-run spread of
+this machine. The
+wall time came down from 118.4 to 105.4 minutes, mainly because the cosimulation runs, which start
+after the sense samples, no longer end the spec check alone, and the faults' stage took 9.4 minutes
+against 12.3 (doc/notes/verification-cost.md).
 
 ## Using it
 

@@ -221,7 +221,7 @@ spec check ends at about 88 minutes with this order and at 92 with the old one.
 Run P, a clean-clone run at 23f23ac with the changes above, was stopped after 64 minutes because the
 function bench at ff and ss had run into its 60-minute time-out (function-timeout-under-load.md). A
 split of its sequence into two runs side by side did not help under CI's load (run Q, stopped after
-25 minutes), so the bench keeps one run and its time-out is 90 minutes.
+20 minutes), so the bench keeps one run and its time-out is 90 minutes.
 
 Tried and not kept:
 
