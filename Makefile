@@ -1,7 +1,7 @@
 # CENTAM build and checks
 
 BLOCKS := cam_cell replica_cell cam_core sense_latch valid_bit sleep_switch sl_driver bl_driver wl_decoder \
-          trim_bank se_gen control wire_loads hit_encoder centam
+          trim_bank se_gen control wire_loads hit_encoder centam sense_column replica_timing driver_row cam_array
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
 PYTHON ?= python3
@@ -76,18 +76,29 @@ PYTHON_KLAYOUT ?= $(PYTHON_EXE)
 
 .PHONY: layout core-signoff core-pictures
 
-layout: build/layout/cam_core.mag build/layout/cam_core.gds
+PARTS := sense_column replica_timing driver_row
+
+layout: build/layout/cam_core.mag build/layout/cam_core.gds $(PARTS:%=build/layout/%.mag) build/layout/cam_array.mag
+
+# the placed array reads the core and the parts from build/layout
+build/layout/cam_array.mag: build/layout/cam_core.mag $(PARTS:%=build/layout/%.mag)
 
 build/layout/cam_core.mag build/layout/cam_core.gds &: layout/cam_core.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/cam_core.tcl < /dev/null > build/layout/magic.log 2>&1
 	@test -s build/layout/cam_core.gds || { tail -20 build/layout/magic.log; exit 1; }
 
+# a periphery part: each script writes its own cells into build/layout beside the core's
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1
+	@test -s build/layout/$*.mag || { tail -20 build/layout/$*.log; exit 1; }
+
 core-signoff: layout netlist
 	signoff run signoff/core.toml
 
-core-pictures: build/layout/cam_core.gds
-	$(PYTHON_KLAYOUT) doc/render_core.py build/layout/cam_core.gds doc
+core-pictures: build/layout/cam_array.mag
+	$(PYTHON_KLAYOUT) doc/render_core.py build/layout/cam_array.gds doc
 
 # the real-number model over supply and temperature at every process corner (outside CI)
 records: netlist layout

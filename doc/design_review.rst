@@ -560,3 +560,41 @@ about 1.7 times slower. Figures come from the macro with the extracted core and 
      - doc/datasheet.md names the run its tables come from
      - run L: the tables and plots regenerated, with the wake time at every corner in the search
        table
+   * - Wells on different supplies meet at the seams
+     - Every core cell draws its n-well on vdd from its left edge, and the replica row's reaches the
+       core's top edge, while the sense latches, se_gen, the trim switches and the drivers have
+       their PMOS on vddp. A vddp well drawn within 1.8 um of a vdd well joins the two supplies
+       through the well, and the sleep header is then bypassed: sleep saves nothing and vddp
+       never falls.
+     - high
+     - the valid bits (vdd) sit between the latches and the core, with the latches' wells 2.09 um
+       from theirs; the replica block's well starts 3.0 um above the replica row; the driver row's
+       top well stays 2.17 um below the core's first well; the driver row's left dummy column stops
+       0.85 um below the sense column's bottom dummy row, which it overlapped in the first placement
+     - DRC (NW.b1) and LVS of the placed array, signoff/cam_array.toml, where vdd and vddp must
+       stay two nets
+     - DRC clean and LVS matched in signoff/cam_array.toml (runs named in the README)
+   * - Planted faults on parts that are now drawn
+     - flag_driver_length, trim_switch_off and flag_reset_on_wake patch the schematics of
+       sense_latch and trim_bank. Once a part's layout key is in signoff/centam.toml the macro
+       simulates its extraction, so such a patch would only fail LVS and no electrical row would
+       see it.
+     - medium
+     - when a part's layout key goes into signoff/centam.toml, its fault patches its layout script
+       instead (build with the layout step), aimed at the same row
+     - the fault stage of signoff/centam.toml
+     - not yet: the macro still simulates the parts' schematics, so the faults still patch them
+       and are caught as in run R (signoff/pending, periphery-in-macro)
+   * - Nets that benches set or read inside a drawn part
+     - The sense bench reads each latch's sense node (xdut.xsa[i].sense) and the modes bench sets
+       each valid bit's v and vb by initial condition. In a flat extraction these nodes get
+       Magic's own names, and an initial condition on a missing node leaves the valid bits to
+       power up at random.
+     - medium
+     - the parts label these nets in their top cells (xsa[i] sense, xva[i] v and vb, se_gen's
+       fired and se_b, the units' plates, each driver column's q), so that the extracted netlists
+       keep the schematic's names
+     - the sense column's own bench and the placed array's bench set the valid bits by initial
+       condition on the extracted layout
+     - 16 of 16 flags right in the placed array's bench with every valid bit set that way (runs
+       named in the README)

@@ -1,4 +1,4 @@
-"""Render the drawn core and one cam_cell from the core GDS to small PNGs."""
+"""Render the placed array, the core, its three periphery parts and one cam_cell to small PNGs."""
 
 import os
 import sys
@@ -28,10 +28,21 @@ def render(gds, cell, png, width, height):
     view.save_image(png, width, height)
 
 
+# cell, width and height of its picture
+PICTURES = [
+    ("cam_array", 700, 800),
+    ("cam_core", 800, 720),
+    ("cam_cell", 600, 520),
+    ("sense_column", 400, 560),
+    ("replica_timing", 900, 200),
+    ("driver_row", 500, 800),
+]
+
+
 def main():
     gds, folder = sys.argv[1], sys.argv[2]
-    render(gds, "cam_core", os.path.join(folder, "cam_core.png"), 800, 720)
-    render(gds, "cam_cell", os.path.join(folder, "cam_cell.png"), 600, 520)
+    for cell, width, height in PICTURES:
+        render(gds, cell, os.path.join(folder, f"{cell}.png"), width, height)
 
 
 if __name__ == "__main__":

@@ -7,8 +7,8 @@ file mkdir $out
 cd $out
 
 # start from empty cells: load would otherwise read an earlier build and paint over it
-foreach old [glob -nocomplain *.mag] {
-    file delete $old
+foreach old {cam_cell replica_hit replica_miss cam_core} {
+    file delete -force $old.mag
 }
 
 set pitch_x 4.2

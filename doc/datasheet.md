@@ -415,18 +415,41 @@ Search bench in run L, clean-clone CI at e53c9ba, at tt, ss, ff, sf and fs, trim
 
 ## Layout
 
-Only the core is drawn. It holds 16 rows of 16 cam_cell at a pitch of 4.2 um along the matchline
-and 3.6 um along the search lines, with the replica row as a seventeenth row on top and the Metal4
-supply straps beyond column 15. That makes it 61.2 um tall and 68.85 um wide in layout/cam_core.tcl.
-Matchlines and rml run on Metal5. The ml and wl ports sit at the left edge, sl, bl, blb and slb at
-the bottom edge, and vdd and vss on the straps. The sense latches, drivers, control, trim bank and
-se_gen are schematics only, so the macro has no outline or pin placement yet.
+The core holds 16 rows of 16 cam_cell at a pitch of 4.2 um along the matchline and 3.6 um along the
+search lines, with the replica row as a seventeenth row on top and the Metal4 supply straps beyond
+column 15. That makes it 61.2 um tall and 68.85 um wide in layout/cam_core.tcl. Matchlines and rml
+run on Metal5. The ml and wl ports sit at the left edge, sl, bl, blb and slb at the bottom edge, and
+vdd and vss on the straps.
+
+The three repeated parts around the core are drawn and placed with it by abutment in cam_array
+(layout/cam_array.tcl). The bounding boxes below are in the core's coordinates, with the core's
+lower-left corner at the origin.
+
+| cell | contents | bounding box (um) | area |
+|---|---|---|---|
+| cam_core | 16 x 16 cam_cell and the replica row | x 0 to 68.85, y 0 to 61.2 | 4213.6 um2 |
+| sense_column | 16 sense_latch and valid_bit pairs and a dummy pair at each end | x -45.28 to 0, y -3.6 to 61.2 | 2934.1 um2 |
+| replica_timing | se_gen and 17 trim units (15 and a dummy at each end) | x -3.1 to 69.0, y 61.2 to 75.01 | 995.7 um2 |
+| driver_row | 16 sl_driver and bl_driver columns and a dummy column at each end | x -4.2 to 71.4, y -123.22 to 0 | 9315.4 um2 |
+| cam_array | the four placed together | x -45.28 to 71.4, y -123.22 to 75.01 | 23,129 um2 |
+
+The areas are signoff's figures for each configuration (signoff/core.toml, sense_column.toml,
+replica_timing.toml, driver_row.toml and cam_array.toml). The control, the word-line decoder, the hit
+encoder and the sleep switch are schematics only, so the macro has no outline or pin placement yet,
+and the macro's benches still simulate the parts' blocks from their schematics with estimated wire
+loads.
 
 <!-- generated: area -->
 Core configuration (signoff/core.toml) in run L, clean-clone CI at e53c9ba: the drawn cam_core covers 4213.6 um2, with DRC clean and LVS matched.
 <!-- end: area -->
 
+![cam_array layout](cam_array.png)
+
 ![cam_core layout](cam_core.png)
+
+| sense_column | replica_timing | driver_row |
+|---|---|---|
+| ![sense_column layout](sense_column.png) | ![replica_timing layout](replica_timing.png) | ![driver_row layout](driver_row.png) |
 
 | view | file | state |
 |---|---|---|
@@ -434,6 +457,8 @@ Core configuration (signoff/core.toml) in run L, clean-clone CI at e53c9ba: the 
 | schematics | xschem/*.sch | every block |
 | netlist | build/netlist/centam.spice (`make netlist`) | every block |
 | core layout | layout/cam_core.tcl, build/layout/cam_core.gds (`make layout`) | drawn, checked by signoff/core.toml |
+| periphery parts | layout/sense_column.tcl, replica_timing.tcl, driver_row.tcl | drawn, each checked by its own configuration |
+| placed array | layout/cam_array.tcl, build/layout/cam_array.gds | placed, checked by signoff/cam_array.toml |
 | macro layout and LEF | | not drawn |
 | Liberty | | none, timing is given in this sheet |
 | trim controller | rtl/trim_controller.sv | RTL, Icarus test by `make controller` |
