@@ -573,7 +573,8 @@ about 1.7 times slower. Figures come from the macro with the extracted core and 
        0.85 um below the sense column's bottom dummy row, which it overlapped in the first placement
      - DRC (NW.b1) and LVS of the placed array, signoff/cam_array.toml, where vdd and vddp must
        stay two nets
-     - DRC clean and LVS matched in signoff/cam_array.toml (runs named in the README)
+     - run T (README): the placed array DRC clean and LVS matched, 5064 devices, vdd and vddp two
+       nets
    * - Planted faults on parts that are now drawn
      - flag_driver_length, trim_switch_off and flag_reset_on_wake patch the schematics of
        sense_latch and trim_bank. Once a part's layout key is in signoff/centam.toml the macro
@@ -596,5 +597,5 @@ about 1.7 times slower. Figures come from the macro with the extracted core and 
        keep the schematic's names
      - the sense column's own bench and the placed array's bench set the valid bits by initial
        condition on the extracted layout
-     - 16 of 16 flags right in the placed array's bench with every valid bit set that way (runs
-       named in the README)
+     - run T (README): 16 of 16 flags right in the placed array's bench, with every valid bit
+       set that way on the extracted array

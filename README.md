@@ -152,6 +152,27 @@ the changes to the wake path since run I (the search-line enable, the sense latc
 encoder, the output clamps and the added wire loads). How much each of them adds was not measured. In
 sleep the periphery is off, and the figure moved from 0.818 to 0.854 uA.
 
+### Drawn parts
+
+Run T is `signoff run` on signoff/sense_column.toml, replica_timing.toml, driver_row.toml and
+cam_array.toml, side by side in a clean clone of 8a94d52 on 2026-12-25 with an empty HOME, on the
+8-core machine of runs M to R. All four gave SIGNOFF PASS, with DRC clean and LVS matched. Each row
+simulates the extracted part (capacitance only) in its own deck, with its inputs through kit buffers.
+
+| configuration | row | limit | figure | status |
+|---|---|---|---|---|
+| sense_column | se_to_flag: se at half supply to the last hit flag into the pin loads, 8 words missing, tt | at most 150 ps | 148.8 ps (130.6 ps from the schematic in `signoff sim signoff/sense_column.toml sense_flags --corner tt --schematic`, the same deck) | met |
+| sense_column | se_to_flag_corners (stretch) | at most 264 ps | 259.3 ps at ss, 102.3 ps at ff | met |
+| replica_timing | trim_step: se's delay at code 8 less code 7, rml loaded as the core loads it, tt | 50 to 60 ps | 56.3 ps | met |
+| driver_row | sl_rise: sen to sl at the far cell, key 0xAAAA, tt | at most 150 ps | 146.3 ps | met |
+| driver_row | sl_rise_corners (stretch) | at most 264 ps | 234.9 ps at ss | met |
+| driver_row | sl_rise_worst (stretch): key 0xFFFF, 48.1 fF on sl | at most 150 ps | 165.1 ps | missed, in signoff/pending |
+| cam_array | array_flags: one search at code 7 through the placed array, words 15 and 7 missing in bit 15 and bit 0, tt | 16 flags | 16 (se 1124 ps after sen, last hit flag 178.8 ps after se) | met |
+
+The extracted wiring is 838.6 fF in the sense column, 108.4 fF in the replica timing block, 3134 fF
+in the driver row and 6084 fF in the placed array. The four configurations' benches took 262 s of
+CPU in run T, 120 s of it the placed array's search.
+
 ### Verification cost
 
 Every bench prints its own CPU (ngspice's, on one core, the trim sweeps and any rerun included), and

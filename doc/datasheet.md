@@ -433,8 +433,9 @@ lower-left corner at the origin.
 | driver_row | 16 sl_driver and bl_driver columns and a dummy column at each end | x -4.2 to 71.4, y -123.22 to 0 | 9315.4 um2 |
 | cam_array | the four placed together | x -45.28 to 71.4, y -123.22 to 75.01 | 23,129 um2 |
 
-The areas are signoff's figures for each configuration (signoff/core.toml, sense_column.toml,
-replica_timing.toml, driver_row.toml and cam_array.toml). The control, the word-line decoder, the hit
+The areas are signoff's figures for each configuration (signoff/core.toml in run L, and
+sense_column.toml, replica_timing.toml, driver_row.toml and cam_array.toml in run T, the four side by
+side in a clean clone of 8a94d52), all from the drawn layout. The control, the word-line decoder, the hit
 encoder and the sleep switch are schematics only, so the macro has no outline or pin placement yet,
 and the macro's benches still simulate the parts' blocks from their schematics with estimated wire
 loads.
