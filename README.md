@@ -213,6 +213,14 @@ CPU in run J on the first and 3274.9 s in run M on the second, about 1.7 times a
   (doc/notes/function-timeout-under-load.md). Runs P (23f23ac) and Q (59f8c8e) were stopped by hand:
   P when its function bench at ff and ss had run into the 60-minute time-out, Q when two halves of the
   function run side by side had gained nothing after 20 minutes.
+- Run S, on the second machine: .ci/run at 6882994 (the drawn parts and their four configurations)
+  with an empty HOME; benches 47,574 s (792.9 min) of CPU over 67 runs, 46,756 s of them the macro's,
+  160.7 s the core's and 657 s the four new configurations' (with the pins bench at ss, which printed
+  none, missing), 47,991 s of user time and 6862 s (114.4 min; 1:54:32) of wall time. SIGNOFF FAIL on
+  centam for one item: the pins bench at ss ran into its 25-minute time-out at 1281.9 s of CPU, after
+  finishing in 1371.2 s in run R; every other row was met and all four faults were caught. SIGNOFF
+  PASS on core, sense_column, replica_timing, driver_row and cam_array. The pins bench's time-out is
+  now 40 minutes (doc/notes/function-timeout-under-load.md); no clean-clone run was made after that.
 
 | bench | runs | run L (first machine) | each run | run M (second machine) | each run | run N (second machine) | each run | run O (second machine) | each run | run R (second machine) | each run |
 |---|---|---|---|---|---|---|---|---|---|---|---|

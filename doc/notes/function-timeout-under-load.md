@@ -32,3 +32,15 @@ each half got about half a core and had simulated only 62 to 74 ns after 15 minu
 would not have finished much sooner than the single run, and the two extra parses and power-ups cost
 CPU. Run Q was stopped there and the split taken back. The bench's CPU a corner stays open in
 signoff/pending (ci:function_cpu).
+
+## The pins bench at ss
+
+Run S, a clean-clone run of .ci/run at 6882994 on the same machine, ended in SIGNOFF FAIL on one item
+alone: signoff stopped the pins bench at ss with its 25-minute time-out after the eighth trial of its
+bisection, at 1281.9 s of CPU. The same bench finished in run R with 1371.2 s of CPU inside the same
+time-out. Every other row was met and all four faults were caught. Run S's benches took 5 to 10 %
+more CPU than run R's on the same decks (function 16,825 s against 15,681 s, sense 10,490 s against
+9670 s), and the four configurations of the drawn parts ran beside the macro's first runs for about
+four minutes; how much each of the two added to the pins bench's wall time was not measured. Its time-out is now 40 minutes, on the same reasoning as the function bench's: it only guards
+against a hung run, and the figure stays the hold time found by the bisection. No clean-clone run of
+.ci/run was made after this change.
