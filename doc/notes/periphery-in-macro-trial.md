@@ -18,14 +18,22 @@ benches on 8a94d52 as committed (the parts' schematics):
 window_top then misses its 2.85 ns by 325 ps at ss, and the search time at ss (1.851 ns in run R)
 would lose about as much.
 
+A second trial cut wire_loads to the wires between the parts, estimated from the placed array: se 5 fF
+(the strap from the replica block to the sense column), rml 1 fF (the strap over the replica row),
+pre_b, sen, clr and frst 10 fF each and wen 5 fF (the runs from the control and the sleep switch to the
+parts), the flags' 10 fF to the encoder unchanged. The same window command then gave window_top
+3.0462 ns (flags 2.5695 ns) at code 5, with 445.2 s of CPU. That is still 196 ps over 2.85 ns, and the
+flags come 479 ps later than on the committed tree.
+
 ## Cause
 
 Not yet taken apart. The parts' own rows point at the se wire (90 fF drawn over the sense column,
 against the 26 fF that wire_loads estimated for it, on top of which the trial still added those 26 fF),
 at sln in the driver row (about 7 ps per fF), and at the flag path of the drawn latch (148.8 ps at tt
 against 130.6 ps on the schematic). At ss each of these grows, and se comes later at the same code,
-which is what the larger se slack at tt also shows. The benches cost 12 % (sense) to 37 % (window)
-more CPU with the extraction.
+which is what the larger se slack at tt also shows. In the first trial the benches cost 12 % (sense)
+to 37 % (window) more CPU; the second trial's window run cost about the same as the committed tree's,
+so the CPU figures of these single runs are within the run-to-run spread and settle nothing yet.
 
 ## Fix
 
