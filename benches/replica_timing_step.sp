@@ -59,9 +59,39 @@ XMH12 rml 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.125p pd=1u as=45f ps=0.68u
 XMH13 rml 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.125p pd=1u as=45f ps=0.68u
 XMH14 rml 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.125p pd=1u as=45f ps=0.68u
 
-* se load: the sixteen latches' se inverters
-XMPSEB seb se vdd vdd sg13_lv_pmos w=0.3u l=0.13u m=16
-XMNSEB seb se 0 0 sg13_lv_nmos w=0.6u l=0.13u m=16
+* se load: the sixteen latches' se inverters, one instance each
+XMPSEB0 seb0 se vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMNSEB0 seb0 se 0 0 sg13_lv_nmos w=0.6u l=0.13u
+XMPSEB1 seb1 se vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMNSEB1 seb1 se 0 0 sg13_lv_nmos w=0.6u l=0.13u
+XMPSEB2 seb2 se vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMNSEB2 seb2 se 0 0 sg13_lv_nmos w=0.6u l=0.13u
+XMPSEB3 seb3 se vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMNSEB3 seb3 se 0 0 sg13_lv_nmos w=0.6u l=0.13u
+XMPSEB4 seb4 se vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMNSEB4 seb4 se 0 0 sg13_lv_nmos w=0.6u l=0.13u
+XMPSEB5 seb5 se vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMNSEB5 seb5 se 0 0 sg13_lv_nmos w=0.6u l=0.13u
+XMPSEB6 seb6 se vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMNSEB6 seb6 se 0 0 sg13_lv_nmos w=0.6u l=0.13u
+XMPSEB7 seb7 se vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMNSEB7 seb7 se 0 0 sg13_lv_nmos w=0.6u l=0.13u
+XMPSEB8 seb8 se vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMNSEB8 seb8 se 0 0 sg13_lv_nmos w=0.6u l=0.13u
+XMPSEB9 seb9 se vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMNSEB9 seb9 se 0 0 sg13_lv_nmos w=0.6u l=0.13u
+XMPSEB10 seb10 se vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMNSEB10 seb10 se 0 0 sg13_lv_nmos w=0.6u l=0.13u
+XMPSEB11 seb11 se vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMNSEB11 seb11 se 0 0 sg13_lv_nmos w=0.6u l=0.13u
+XMPSEB12 seb12 se vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMNSEB12 seb12 se 0 0 sg13_lv_nmos w=0.6u l=0.13u
+XMPSEB13 seb13 se vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMNSEB13 seb13 se 0 0 sg13_lv_nmos w=0.6u l=0.13u
+XMPSEB14 seb14 se vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMNSEB14 seb14 se 0 0 sg13_lv_nmos w=0.6u l=0.13u
+XMPSEB15 seb15 se vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMNSEB15 seb15 se 0 0 sg13_lv_nmos w=0.6u l=0.13u
 
 .tran 10p 19.6n
 
