@@ -23,12 +23,12 @@ proc via {layer x y} {
 
 proc port_on {name layer x0 y0 x1 y1} {
     rect $layer $x0 $y0 $x1 $y1
-    box ${x0}um ${y0}um ${x1}um ${y1}um
     label $name c $layer
     port make
 }
 
-# every part is drawn in the core's coordinates, so each goes in by its origin
+# the parts are drawn in the core's coordinates (the replica block's from the core's top edge), so
+# each goes in by its origin
 proc place {cell id x y} {
     box 0 0 0 0
     getcell $cell child 0 0 parent ${x}um ${y}um
