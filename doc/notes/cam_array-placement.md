@@ -23,3 +23,12 @@ outputs see other neighbours than column 1's there; how much that moves sl[0] wa
 script labels every port of the array on the parts' own port shapes, joins pre_b, se and sen between
 the parts with straps, and leaves the supplies in labelled pieces for the macro's grid. The same
 command then gave DRC clean and LVS matched, 5064 devices.
+
+## The array's bench
+
+The first deck of benches/cam_array_search.sp computed an operating point with every cell, valid
+bit and matchline held by initial condition, and was stopped after more than 4 minutes in that
+operating point alone. It now starts from the initial conditions (uic), as the macro's benches do,
+and settles for 0.5 ns before ck. Its first sampling time, 1.5 ns after sen, came while the hit
+flags were still rising (0.26 V), so it counted 2 of 16; the flags are now sampled 2.0 ns after
+sen, and all 16 were right in `signoff sim signoff/cam_array.toml cam_array_search --corner tt`.
