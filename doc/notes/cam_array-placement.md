@@ -29,6 +29,6 @@ command then gave DRC clean and LVS matched, 5064 devices.
 The first deck of benches/cam_array_search.sp computed an operating point with every cell, valid
 bit and matchline held by initial condition, and was stopped after more than 4 minutes in that
 operating point alone. It now starts from the initial conditions (uic), as the macro's benches do,
-and settles for 0.5 ns before ck. Its first sampling time, 1.5 ns after sen, came while the hit
+and settles for 0.5 ns before ck. Its next sampling time, 1.4 ns after sen, came while the hit
 flags were still rising (0.26 V), so it counted 2 of 16; the flags are now sampled 2.0 ns after
 sen, and all 16 were right in `signoff sim signoff/cam_array.toml cam_array_search --corner tt`.
