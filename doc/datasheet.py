@@ -570,21 +570,30 @@ def single(build, bench, row):
     return corner, folders[0], build.conditions(folders[0]), found[corner][0]
 
 
+def standby_rows(build):
+    """Supply current with clk stopped low, awake and asleep, from the standby bench's one corner."""
+    corner, folder, conditions, asleep = single(build, "standby", "standby_leakage")
+    awake = printed(folder / "command.log", ["awake_leakage_ua"])["awake_leakage_ua"]
+    where, netlist = condition_label(corner, conditions), build.netlist("standby")[1]
+    return [
+        ["supply current, clk stopped low, awake", "standby", where, quantity(awake, "uA"), netlist],
+        ["supply current, clk stopped low, sleep high", "standby", where, quantity(asleep.value, asleep.unit),
+         netlist],
+    ]
+
+
 def power_block(build):
     corner, folder, conditions, power = single(build, "power", "power")
     frequency = clock_frequency(folder / "power" / "wave.dat", conditions.vdd)
     if power.unit != "mW":
         raise SheetError(f"power is given in {power.unit}, not mW")
     energy = power.value * 1e-3 / frequency * 1e12
-    standby_corner, standby_folder, standby_conditions, leakage = single(build, "standby", "standby_leakage")
     rows = [
         [f"supply power at {frequency * 1e-6:g} MHz, all words missing, key inverting each search", "power",
          condition_label(corner, conditions), quantity(power.value, power.unit), build.netlist("power")[1]],
         ["energy per search", "power", condition_label(corner, conditions), quantity(energy, "pJ"),
          build.netlist("power")[1]],
-        ["supply current, clk stopped low", "standby", condition_label(standby_corner, standby_conditions),
-         quantity(leakage.value, leakage.unit), build.netlist("standby")[1]],
-    ]
+    ] + standby_rows(build)
     return (f"Power and standby benches in {build.run}. Netlist: {build.netlist('power')[0]}.\n\n"
             + table(["figure", "bench", "corner", "value", "netlist"], rows))
 

@@ -599,3 +599,10 @@ about 1.7 times slower. Figures come from the macro with the extracted core and 
        condition on the extracted layout
      - run T (README): 16 of 16 flags right in the placed array's bench, with every valid bit
        set that way on the extracted array
+   * - The drawn periphery's wiring in the macro
+     - With the parts' extractions in the macro, power at tt exceeds 0.6 mW and trim steps leave 50 to
+       60 ps.
+     - high
+     - open
+     - power and trim rows
+     - none in CI (signoff/pending, periphery-in-macro)

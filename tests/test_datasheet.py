@@ -224,6 +224,26 @@ def test_later_figures_only_when_present(tmp_path):
     assert rows["model_search_time"]["netlist"] == "model against the extracted core"
 
 
+# standby current
+
+def test_standby_rows_keep_awake_and_asleep_apart():
+    rows = columns(datasheet.table(["figure", "bench", "corner", "value", "netlist"], datasheet.standby_rows(build())))
+    awake = rows["supply current, clk stopped low, awake"]
+    asleep = rows["supply current, clk stopped low, sleep high"]
+    assert awake["value"] == "11.406 uA"
+    assert asleep["value"] == "2.870 uA"
+    assert awake["corner"] == asleep["corner"] == "ff (1.32 V, 85 C)"
+    assert awake["netlist"] == "extracted core"
+
+
+def test_a_missing_awake_figure_fails(tmp_path):
+    folder = copied(tmp_path)
+    log = folder / "spec" / "standby" / "ff" / "command.log"
+    log.write_text("".join(line for line in log.read_text().splitlines(True) if not line.startswith("awake_")))
+    with pytest.raises(SheetError, match="awake_leakage_ua"):
+        datasheet.standby_rows(build(folder))
+
+
 # markers
 
 def test_blocks_replace_their_markers_only():

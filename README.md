@@ -68,7 +68,8 @@ the replica block's well starts 3.0 um above the replica row and the driver row'
 core's first well. The placed array is 116.7 x 198.2 um (23,129 um2) and holds 5064 devices. Each part and the
 placed array have their own configuration with one row (below). The macro's benches still simulate
 the parts' blocks from their schematics with estimated wire loads, and the control, the word-line
-decoder, the hit encoder and the sleep switch are schematics only.
+decoder, the hit encoder and the sleep switch are schematics only. With the drawn parts in the
+macro, the supply power and the trim steps fail their limits (periphery-in-macro in signoff/pending).
 
 ![cam_array layout](doc/cam_array.png)
 
@@ -117,8 +118,8 @@ each corner and the write row 5 at ss.
 | miss_margin | sense | at least 50 mV | 535.5 mV (537.2 mV in run O) | sf sample 3 | met |
 | se_slack | sense | at least 60 ps | 235.0 ps (235.8 ps in run O) | ff sample 3 | met |
 | sense_wrong_flags (own) | sense | 0 flags | 0 in every sample, each passing at code 0 | all | met |
-| trim_span, steps | trim | at least 750 ps, 50 to 60 ps | 838.1 ps, 53.0 to 58.2 ps | tt | met |
-| power | power | at most 0.6 mW | 0.494 mW | tt | met |
+| trim_span, steps | trim | at least 750 ps, 50 to 60 ps | 838.1 ps, 53.0 to 58.2 ps, on the replica path's schematics | tt | met on the schematics, steps fail with the drawn replica timing block in the macro (periphery-in-macro) |
+| power | power | at most 0.6 mW | 0.494 mW, on the parts' schematics | tt | met on the schematics, fails with the drawn parts in the macro (periphery-in-macro) |
 | standby_leakage (stretch) | standby | at most 2.0 uA | 0.854 uA in sleep (5.015 uA awake with clk stopped) | ff, 85 C | met |
 | model_search_time | search | at most 15 % | 5.59 % (4.99 to 5.14 % elsewhere) | ff | met |
 | model_wake_time (own) | search | at most 15 % | 7.38 % (4.56 to 7.20 % elsewhere); 7.41 % (4.58 to 7.26 %) in run O, with the encoder block run at reltol 2e-4 | fs | met |

@@ -275,8 +275,9 @@ Sense bench in run L, clean-clone CI at e53c9ba, at tt, ss, ff, sf and fs, worst
 Supply power is the mean vdd current of the macro alone (the bench's buffers and flag loads sit on
 a separate supply) times the supply, over ten whole cycles in which every word misses and the key
 inverts every search. Standby current is taken from a transient in which clk stops low after one
-search, averaged over the last 20 ns of the run. The standby bench runs at code 0, because the code
-only sets which trim switches are on and moves the leakage by far less than the figure.
+search, first awake and then with sleep high, each averaged over the last 20 ns of that state. The
+standby bench runs at code 0, because the code only sets which trim switches are on and moves the
+leakage by far less than the figure.
 
 <!-- generated: power -->
 Power and standby benches in run L, clean-clone CI at e53c9ba. Netlist: extracted cam_core with the other blocks from their schematics.
@@ -285,8 +286,14 @@ Power and standby benches in run L, clean-clone CI at e53c9ba. Netlist: extracte
 |---|---|---|---|---|
 | supply power at 100 MHz, all words missing, key inverting each search | power | tt (1.2 V, 27 C) | 0.494 mW | extracted core |
 | energy per search | power | tt (1.2 V, 27 C) | 4.94 pJ | extracted core |
-| supply current, clk stopped low | standby | ff (1.32 V, 85 C) | 0.854 uA | extracted core |
+| supply current, clk stopped low, awake | standby | ff (1.32 V, 85 C) | 5.015 uA | extracted core |
+| supply current, clk stopped low, sleep high | standby | ff (1.32 V, 85 C) | 0.854 uA | extracted core |
 <!-- end: power -->
+
+The supply power above is taken with the parts simulated from their schematics and estimated wire
+loads, and with the extracted sense column, replica timing block and driver row in the macro it is
+above its 0.6 mW limit at tt, mostly because of the driver row's clock and latch wiring
+(periphery-in-macro in signoff/pending).
 
 ### Sleep
 
@@ -338,6 +345,10 @@ Span 838.1 ps, steps 53.0 ps to 58.2 ps. The first search after a code change di
 <!-- end: trim -->
 
 ![Replica delay against code](plots/trim_delay.png)
+
+This table is from the replica path's schematics, and with the drawn replica timing block in the
+macro the steps leave the 50 to 60 ps band, above 60 ps at the lowest codes and at 50 ps above
+code 8 (periphery-in-macro in signoff/pending).
 
 ### Tester's trim procedure
 
