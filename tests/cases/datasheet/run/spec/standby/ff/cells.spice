@@ -1,4 +1,4 @@
-* The cells of bench search
+* The cells of bench standby
 * cam_core, extracted by Magic
 .subckt cam_core ml rml vdd vss
 .ends
